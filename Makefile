@@ -9,7 +9,7 @@ BUILD := build/make
 
 .PHONY: all test rtl osc trim drift faultscan bist signoff signoff-tt layout extract datasheet clean
 
-BENCHES := search trim drift supply startup loop bist faultscan
+BENCHES := search trim drift supply startup loop bist failsafe faultscan
 
 all: rtl test
 

@@ -1,4 +1,4 @@
-thevix self-test, test mode with the checker on, fault-free circuit
+thevix self-test, both test phases with the checker on, fault-free circuit
 .include cells/thevix_core.spice
 .include cells/thevix_analog.spice
 
@@ -15,6 +15,10 @@ rtest test_drive test 500
 vchk chk_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 rchk chk_drive chk 500
 
+* phase a, then phase b from 5 us
+vphase phase_drive 0 pwl(0 0 5u 0 5.0002u {vdd})
+rphase phase_drive phase 500
+
 * code 32
 vcode0 code0_drive 0 0
 rcode0 code0_drive code0 500
@@ -29,7 +33,7 @@ rcode4 code4_drive code4 500
 vcode5 code5_drive 0 {vdd}
 rcode5 code5_drive code5 500
 
-xdut vdd vss vref en test chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog
+xdut vdd vss vref en test phase chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog
 cflag flag vss 10f
 cclk clk vss 50f
 
@@ -40,14 +44,18 @@ emid mid 0 vdd 0 0.5
 set num_threads=1
 save v(flag) v(mid) v(xdut.tnode)
 tran 10n 10u
-meas tran flag_end find v(flag) at=10u
+meas tran flag_a find v(flag) at=5u
+meas tran flag_b find v(flag) at=10u
 meas tran mid_end find v(mid) at=10u
-meas tran tnode_v find v(xdut.tnode) at=10u
-meas tran tnode_early find v(xdut.tnode) at=8u
-let flag = flag_end gt mid_end
-let tnode_settle_mv = (tnode_v - tnode_early)*1000
+meas tran tnode_a find v(xdut.tnode) at=5u
+meas tran tnode_a_early find v(xdut.tnode) at=4u
+meas tran tnode_b find v(xdut.tnode) at=10u
+meas tran tnode_b_early find v(xdut.tnode) at=9u
+let flag = (flag_a gt mid_end) + (flag_b gt mid_end)
+let tnode_settle_mv = max(abs(tnode_a - tnode_a_early), abs(tnode_b - tnode_b_early))*1000
 echo "flag = $&flag"
-echo "tnode_v = $&tnode_v"
+echo "tnode_a_v = $&tnode_a"
+echo "tnode_b_v = $&tnode_b"
 echo "tnode_settle_mv = $&tnode_settle_mv"
 .endc
 .end

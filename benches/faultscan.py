@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import os
 import resource
 import subprocess
@@ -19,16 +20,23 @@ STEERING = ("xsteer_a", "xsteer_b")
 SESSIONS = 4
 WORKERS = 2
 
-# a core fault whose operating point fails is solved again by transients of these lengths from zero;
-# a converter or DAC fault whose operating point fails counts as undetected, because those two
-# coverages are extra figures and their transients took 13 to over 30 s of CPU a fault
-SETTLE_TIMES = (2.5e-6, 5e-6)
+# test phases, by the level of the PHASE pin
+PHASES = (0, 1)
+
+# a core fault whose operating point fails is run again as a power-up transient and decided by FLAG over
+# its last microsecond, as a tester samples it; the count is capped because each such run costs 10 to 30 s of
+# CPU. A converter or DAC fault whose operating point fails counts as undetected, because those two
+# coverages are extra figures.
 RETRIED = ("core",)
+RETRY_LIMIT = 24
+SETTLE = 4e-6
+FLAG_WINDOW = 1e-6
 
-# window on each node when the checker's taps cannot be read
-FALLBACK_SHARE = 0.15
+# spread of the fault-free watched node over mismatch, temperature and corner in the false-flag runs
+# (bist bench), the margin by which a detection should clear the window
+MARGIN = 0.025
 
-PORTS = {"VDD": "vdd", "VSS": "vss", "VREF": "vref", "EN": "en", "TEST": "test", "CHK_EN": "chk",
+PORTS = {"VDD": "vdd", "VSS": "vss", "VREF": "vref", "EN": "en", "TEST": "test", "PHASE": "phase", "CHK_EN": "chk",
          **{f"CODE{bit}": f"code{bit}" for bit in range(6)}, "FLAG": FLAG, "CLK": "clk"}
 CORE_INPUTS = ("VDD", "VSS", "EN", "TEST", "PB", "VTH")
 
@@ -86,17 +94,17 @@ def plan(cells):
     return devices, groups, candidates, taps, probes, watched
 
 
-def stimulus():
+def stimulus(phase):
     text = "vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference()
     text += deck.pin("en", "en", "{vdd}") + deck.pin("test", "test", "{vdd}") + deck.pin("chk", "chk", "{vdd}")
+    text += deck.pin("phase", "phase", "{vdd}" if phase else 0)
     text += deck.code_pins(CODE)
     return text + "cclk clk vss 50f\n"
 
 
-def session_deck(setup, circuit, chunk, probes, title, settle=None):
-    lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus().rstrip(),
-             *circuit.lines(), ".control", "set num_threads=1", *faults.control(chunk, circuit, probes, settle),
-             ".endc", ".end"]
+def session_deck(setup, circuit, control, title, phase):
+    lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus(phase).rstrip(),
+             *circuit.lines(), ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -130,16 +138,12 @@ def same_references(solved, probes):
         faults.check_references([solved[0], reference], probes)
 
 
-def scan(setup, cells):
-    devices, groups, candidates, taps, probes, watched = plan(cells)
-    every = [fault for found in groups.values() for fault in found]
-    circuit = faults.insert(devices, every)
-    folder = setup.folder / "faultscan"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
+def scan_phase(setup, circuit, folder, phase, chosen, probes):
+    """Outcomes of the chosen faults in one test phase, and the fault-free solution of that phase."""
     # sessions alter their own share of one netlist that holds every fault element
-    chunks = [every[index::SESSIONS] for index in range(SESSIONS)]
-    texts = {f"op{index}": session_deck(setup, circuit, chunk, probes, f"fault scan of {TOP}, session {index}")
+    chunks = [chunk for chunk in (chosen[index::SESSIONS] for index in range(SESSIONS)) if chunk]
+    texts = {f"phase{phase}_op{index}": session_deck(setup, circuit, faults.control(chunk, circuit, probes),
+                                                     f"fault scan of {TOP}, phase {phase}, session {index}", phase)
              for index, chunk in enumerate(chunks)}
     solved, outcomes = [], {}
     for chunk, log in zip(chunks, run_sessions(folder, texts)):
@@ -149,31 +153,64 @@ def scan(setup, cells):
     same_references(solved, probes)
     reference = solved[0].values
     if reference[FLAG] > setup.vdd / 2:
-        raise BenchError(f"FLAG is high ({reference[FLAG]:.3g} V) on the circuit as drawn")
+        raise BenchError(f"FLAG is high ({reference[FLAG]:.3g} V) in phase {phase} on the circuit as drawn")
 
-    # failed operating points, again by transients of two lengths that must agree
-    retry = [fault for fault in every if outcomes[fault].failed and fault.group in RETRIED]
-    if retry:
-        texts = {f"transient{index}": session_deck(setup, circuit, retry, probes,
-                                                   f"fault scan of {TOP}, transient of {settle:g} s", settle)
-                 for index, settle in enumerate(SETTLE_TIMES)}
-        early, late = [faults.read_session(log, retry, probes, transient=True)
-                       for log in run_sessions(folder, texts)]
-        if any(solution.flagged(FLAG, setup.vdd) for solution in early[0] + late[0]):
-            raise BenchError("FLAG is high on the circuit as drawn after a transient from zero")
-        for fault, first, second in zip(retry, early[1], late[1]):
-            outcomes[fault] = faults.settled(first, second, [FLAG, watched], FLAG, setup.vdd)
+    # failed operating points, up to the limit, as power-up transients read by FLAG
+    failed = [fault for fault in chosen if outcomes[fault].failed and fault.group in RETRIED]
+    retry, skipped = failed[:RETRY_LIMIT], failed[RETRY_LIMIT:]
+    for fault in skipped:
+        outcomes[fault] = dataclasses.replace(outcomes[fault], failed=f"operating point failed, and the "
+                                              f"{RETRY_LIMIT} transients of this phase were spent")
+    chunks = [chunk for chunk in (retry[index::WORKERS] for index in range(WORKERS)) if chunk]
+    texts = {f"phase{phase}_transient{index}": session_deck(
+                 setup, circuit, faults.transient_control(chunk, circuit, probes, FLAG, SETTLE, FLAG_WINDOW),
+                 f"fault scan of {TOP}, phase {phase}, power-up transients {index}", phase)
+             for index, chunk in enumerate(chunks)}
+    for chunk, log in zip(chunks, run_sessions(folder, texts)):
+        references, found = faults.read_session(log, chunk, probes, transient=True)
+        if any(solution.reading(setup.vdd) != "steadily low" for solution in references):
+            raise BenchError(f"FLAG does not read steadily low in phase {phase} on the circuit as drawn after a "
+                             f"power-up transient")
+        outcomes.update(zip(chunk, found))
+    return reference, outcomes, len(retry)
+
+
+def scan(setup, cells):
+    devices, groups, candidates, taps, probes, watched = plan(cells)
+    every = [fault for found in groups.values() for fault in found]
+    circuit = faults.insert(devices, every)
+    folder = setup.folder / "faultscan"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # the second phase reads only the faults that the first one missed
+    references, phases, retried = [], [], 0
+    remaining = every
+    for phase in PHASES:
+        reference, outcomes, count = scan_phase(setup, circuit, folder, phase, remaining, probes)
+        references.append(reference)
+        phases.append(outcomes)
+        retried += count
+        remaining = [fault for fault in remaining if not outcomes[fault].flagged(FLAG, setup.vdd)]
+    merged = {}
+    for outcomes in reversed(phases):
+        merged.update(outcomes)
+    for outcomes in phases:
+        merged.update({fault: outcome for fault, outcome in outcomes.items() if outcome.flagged(FLAG, setup.vdd)})
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return reference, groups, outcomes, candidates, taps, cpu, len(retry)
+    return references, groups, merged, phases, candidates, taps, watched, cpu, retried
 
 
-def report(setup, label, path, reference, groups, outcomes, candidates, taps, cpu, retried):
+def report(setup, label, path, references, groups, outcomes, phases, candidates, taps, watched, cpu, retried):
     vdd = setup.vdd
+    reference = references[0]
     results = {name: faults.coverage([outcomes[fault] for fault in found], FLAG, vdd)
                for name, found in groups.items()}
     core = [outcomes[fault] for fault in groups["core"]]
+    first = [phases[0][fault] for fault in groups["core"]]
+    by_phase = [sum(found[fault].flagged(FLAG, vdd) for fault in groups["core"] if fault in found)
+                for found in phases]
 
     if taps:
         window = faults.Window.from_taps(reference[taps[0]], reference[taps[1]], reference["vref"])
@@ -181,49 +218,69 @@ def report(setup, label, path, reference, groups, outcomes, candidates, taps, cp
                   f"VH/VREF = {reference[taps[1]] / reference['vref']:.4f}, read from the checker's vl and vh nets "
                   f"in the fault-free solution")
     else:
-        window = faults.Window(FALLBACK_SHARE)
-        source = (f"the checker's taps could not be read, so the window is the fault-free value "
-                  f"+-{100 * FALLBACK_SHARE:.0f}%")
-    rows = faults.rank(reference, core, candidates, window)
+        raise BenchError("the checker's vl and vh taps are not in the circuit, so no window can be placed")
+    rows = faults.rank(reference, first, candidates, window)
+    low, high = reference[taps[0]], reference[taps[1]]
+    margined = faults.with_margin(phases, groups["core"], watched, low, high, MARGIN, FLAG, vdd)
 
-    lines = [f"fault scan ranking of the core's nodes in test mode, corner {label}",
+    lines = [f"fault scan of the core in test mode, corner {label}",
              f"{setup.process}, {setup.temp:g} C, {vdd:g} V, code {CODE}", "",
              f"Window: {source}.",
-             f"It is placed on each node's fault-free level with a half-width of {100 * window.share:.1f}% of "
-             f"that level, never less than {1000 * window.floor:.1f} mV.",
-             f"Share: core faults ({len(core)}) that move the node outside that window. A fault whose solution "
-             f"failed ({results['core'].failed}) counts as moving no node.", "",
+             f"Ranking: share of the core faults ({len(core)}) that move each node outside a window of "
+             f"{100 * window.share:.1f}% of its fault-free level, never less than {1000 * window.floor:.1f} mV, in "
+             f"phase {PHASES[0]}. A fault whose solution failed counts as moving no node.", "",
              f"{'node':<28} {'fault-free V':>12} {'moved':>6} {'share %':>8}"]
     lines += [f"{node:<28} {reference[node]:>12.4f} {moved:>6d} {100 * share:>8.1f}" for node, moved, share in rows]
 
-    lines += ["", f"Coverage by FLAG: core {results['core'].percent:.1f}% ({results['core'].detected} of "
-              f"{results['core'].faults}), vtoi {results['vtoi'].percent:.1f}%, dac {results['dac'].percent:.1f}%.",
-              "", "Undetected core faults by block and kind:"]
+    lines += ["", f"Watched node {watched}: {references[0][watched]:.4f} V in phase {PHASES[0]}, "
+              f"{references[-1][watched]:.4f} V in phase {PHASES[-1]}, window {low:.4f} to {high:.4f} V.",
+              f"Coverage by FLAG: core {results['core'].percent:.1f}% ({results['core'].detected} of "
+              f"{results['core'].faults}; phase {PHASES[0]} {by_phase[0]}, phase {PHASES[-1]} adds {by_phase[-1]}), "
+              f"vtoi {results['vtoi'].percent:.1f}%, dac {results['dac'].percent:.1f}%.",
+              f"Detected with the watched node at least {1000 * MARGIN:.0f} mV outside the window: {margined} "
+              f"({100 * margined / len(core):.1f}%).", "", "Undetected core faults by block and kind:"]
     lines += [f"  {count:>4d}  {block or '(top)'}  {family}"
               for (block, family), count in faults.undetected_groups(core, FLAG, vdd)]
+    decided = [outcome for outcome in core if outcome.window]
     failed = [outcomes[fault] for found in groups.values() for fault in found if outcomes[fault].failed]
-    lines += ["", f"Operating points that failed and were solved again by transients of "
-              f"{', '.join(f'{1e6 * settle:g} us' for settle in SETTLE_TIMES)}: {retried}",
-              f"Faults whose solution failed, counted as undetected: {len(failed)}"]
+    lines += ["", f"Core faults whose operating point failed, run as power-up transients and read by FLAG over the "
+              f"last {1e6 * FLAG_WINDOW:g} us of {1e6 * SETTLE:g} us: {retried}"]
+    lines += [f"  {outcome.fault.name}: {outcome.reading(vdd)}" for outcome in decided]
+    lines += [f"Faults whose solution failed, counted as undetected: {len(failed)}"]
     lines += [f"  {outcome.fault.group} {outcome.fault.name}: {outcome.failed}" for outcome in failed]
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
-    table = [f"{outcome.fault.group} {outcome.fault.name} flag={outcome.values.get(FLAG, float('nan')):.4g} "
-             f"{'detected' if outcome.flagged(FLAG, vdd) else 'undetected'} {outcome.failed}".rstrip()
-             for found in groups.values() for outcome in (outcomes[fault] for fault in found)]
+    # every fault, with the watched node and FLAG in each phase that ran it
+    table = [f"{'fault':<44} " + " ".join(f"{f'phase {phase} node V':>15} {'flag':>5}" for phase in PHASES)]
+    for found in groups.values():
+        for fault in found:
+            cells = []
+            for outcomes_of_phase in phases:
+                outcome = outcomes_of_phase.get(fault)
+                if outcome is None:
+                    cells.append(f"{'-':>15} {'-':>5}")
+                elif outcome.failed:
+                    cells.append(f"{'failed':>15} {'-':>5}")
+                else:
+                    cells.append(f"{outcome.values[watched]:>15.4f} {int(outcome.flagged(FLAG, vdd)):>5d}")
+            table.append(f"{fault.group + ' ' + fault.name:<44} " + " ".join(cells))
     (setup.folder / "faultscan" / "faults.txt").write_text("\n".join(table) + "\n")
 
     for outcome in failed:
         print(f"failed solution: {outcome.fault.group} {outcome.fault.name}", file=sys.stderr)
-    print(f"ranking in {path}; best node {rows[0][0]} ({100 * rows[0][2]:.1f}%); {retried} faults solved "
-          f"again by transients; ngspice CPU time {cpu:.0f} s", file=sys.stderr)
+    print(f"report in {path}; best node {rows[0][0]} ({100 * rows[0][2]:.1f}%); {retried} faults run as "
+          f"transients; ngspice CPU time {cpu:.0f} s", file=sys.stderr)
 
     cli.emit("coverage_pct", results["core"].percent)
+    cli.emit("margin_coverage_pct", 100 * margined / len(core))
     cli.emit("faults", results["core"].faults)
     cli.emit("detected", results["core"].detected)
+    cli.emit("detected_phase_a", by_phase[0])
+    cli.emit("detected_phase_b", by_phase[-1])
     cli.emit("failed_runs", len(failed))
+    cli.emit("transient_runs", retried)
     cli.emit("vtoi_coverage_pct", results["vtoi"].percent)
     cli.emit("dac_coverage_pct", results["dac"].percent)
 

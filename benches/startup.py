@@ -11,7 +11,7 @@ from thevix import cli, deck, spice, waveform  # noqa: E402
 CODE = 32
 EN_AT = 0.5e-6
 RAMP = 10e-6
-# test mode is left once the bias has settled, with the ramps where test mode put them
+# test mode is left once the bias has settled, with the ramps where each test phase put them
 TEST_EXIT = 3e-6
 # the string's top node carries VREF when the loop has settled, so its current is this node over the string
 BIAS_NODE = "xdut.xvtoi.string_top"
@@ -19,9 +19,9 @@ STRING_SOURCE = "xdut.xvtoi.string_bottom"
 
 
 def startup_deck(setup, case):
-    titles = {"enable": "enable", "ramp": "a supply ramp", "test": "test mode"}
+    titles = {"enable": "enable", "ramp": "a supply ramp", "test": "test phase a", "test_b": "test phase b"}
     lines = [f"thevix start-up from {titles[case]}", setup.includes(levels=("thevix_core", "thevix_analog"))]
-    if case == "test":
+    if case in ("test", "test_b"):
         lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference())
         lines.append(deck.pin("en", "en", "{vdd}"))
         lines.append(f"vtest test_drive 0 pwl(0 {{vdd}} {TEST_EXIT:.6g} {{vdd}} {TEST_EXIT + deck.EDGE:.6g} 0)")
@@ -37,11 +37,12 @@ def startup_deck(setup, case):
         lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference())
         lines.append(deck.pin("en", "en", "{vdd}", EN_AT))
         stop = EN_AT + 6e-6
-    if case != "test":
+    if case not in ("test", "test_b"):
         lines.append(deck.pin("test", "test", 0))
         lines.append(deck.pin("chk", "chk", 0))
+    lines.append(deck.pin("phase", "phase", "{vdd}" if case == "test_b" else 0))
     lines.append(deck.code_pins(CODE))
-    lines.append("xdut vdd vss vref en test chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog")
+    lines.append("xdut vdd vss vref en test phase chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog")
     lines.append("cclk clk vss 50f")
     lines.append(deck.TRAN_OPTIONS)
     lines.append(".control\nset num_threads=1\n"
@@ -54,7 +55,7 @@ def startup_deck(setup, case):
 def measure(setup, folder, case):
     spice.run(startup_deck(setup, case), folder, "startup")
     time, (clock, bias, supply) = spice.read_wrdata(folder / "startup.txt", 3)
-    start = {"enable": EN_AT, "ramp": RAMP, "test": TEST_EXIT}[case]
+    start = {"enable": EN_AT, "ramp": RAMP, "test": TEST_EXIT, "test_b": TEST_EXIT}[case]
     level = 0.5 * setup.vdd
     first_edge = waveform.first_settled_edge(time, clock, level, start)
     settle = waveform.settle_time(time, bias, start, 0.01)
@@ -66,11 +67,14 @@ def main():
     enable_edge, enable_settle = measure(setup, setup.folder / "startup_enable", "enable")
     ramp_edge, ramp_settle = measure(setup, setup.folder / "startup_ramp", "ramp")
     test_edge, _ = measure(setup, setup.folder / "startup_test", "test")
+    test_b_edge, _ = measure(setup, setup.folder / "startup_test_b", "test_b")
     cli.emit("enable_first_edge_us", enable_edge * 1e6)
     cli.emit("ramp_first_edge_us", ramp_edge * 1e6)
     cli.emit("enable_bias_settle_us", enable_settle * 1e6)
     cli.emit("ramp_bias_settle_us", ramp_settle * 1e6)
-    cli.emit("test_exit_edge_us", test_edge * 1e6)
+    cli.emit("test_a_exit_edge_us", test_edge * 1e6)
+    cli.emit("test_b_exit_edge_us", test_b_edge * 1e6)
+    cli.emit("test_exit_edge_us", max(test_edge, test_b_edge) * 1e6)
     cli.emit("first_edge_us", max(enable_edge, ramp_edge) * 1e6)
     cli.emit("bias_settle_us", max(enable_settle, ramp_settle) * 1e6)
     return 0

@@ -9,10 +9,11 @@ rref_source vref_drive vref 1k
 ven en_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 ren en_drive en 500
 vtest test 0 0
+vphase phase 0 0
 vchk chk 0 0
 vcode code_drive 0 {vdd}
 rcode code_drive code 500
-xdut vdd vss vref en test chk code code code code code code flag clk thevix_analog
+xdut vdd vss vref en test phase chk code code code code code code flag clk thevix_analog
 cclk clk vss 50f
 
 * half supply for the edge level, outside the measured supply

@@ -3,7 +3,7 @@
 + TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + TRIM_OUT5 TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 DONE RST_N
 
-xanalog VDD VSS VREF EN TEST CHK_EN code0 code1 code2 code3 code4 code5 FLAG CLK thevix_analog
+xanalog VDD VSS VREF EN TEST tin0_b CHK_EN code0 code1 code2 code3 code4 code5 FLAG CLK thevix_analog
 
 * input buffers, kit cells, so each pin sees a real gate
 xin_rst RST_N VSS VSS VDD VDD rst_n_b sky130_fd_sc_hd__buf_1

@@ -1,5 +1,5 @@
 * analog part of the macro, without the trim logic
-.subckt thevix_analog VDD VSS VREF EN TEST CHK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 FLAG CLK
+.subckt thevix_analog VDD VSS VREF EN TEST PHASE CHK_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 FLAG CLK
 
 * bias and threshold
 xvtoi VDD VSS VREF EN pd pc pb vth thevix_vtoi
@@ -14,7 +14,7 @@ xbuf5 CODE5 VSS VSS VDD VDD d5 sky130_fd_sc_hd__buf_2
 
 * trim dac and ramp core
 xdac VDD VSS EN pd pc d0 d1 d2 d3 d4 d5 sa_n sb_n rampa rampb thevix_dac
-xcore VDD VSS EN TEST pb vth rampa rampb sa_n sb_n CLK tnode thevix_core
+xcore VDD VSS EN TEST PHASE pb vth rampa rampb sa_n sb_n CLK tnode thevix_core
 
 * self-test checker
 xchecker VDD VSS VREF CHK_EN pb tnode FLAG thevix_checker

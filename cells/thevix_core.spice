@@ -1,5 +1,5 @@
 * ramp core: ramp capacitors, comparators, latch and switches
-.subckt thevix_core VDD VSS EN TEST PB VTH RAMPA RAMPB SA_N SB_N CLK TNODE
+.subckt thevix_core VDD VSS EN TEST PHASE PB VTH RAMPA RAMPB SA_N SB_N CLK TNODE
 
 * ramp capacitors, 1.01 pF each, bottom plate on VSS
 * sized so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
@@ -11,7 +11,7 @@ xcmp_a VDD VSS EN RAMPA VTH PB cmpa thevix_comparator
 xcmp_b VDD VSS EN RAMPB VTH PB cmpb thevix_comparator
 
 * latch, switches, test mode
-xlatch VDD VSS EN TEST cmpa cmpb RAMPA RAMPB SA_N SB_N CLK TNODE thevix_latch
+xlatch VDD VSS EN TEST PHASE cmpa cmpb RAMPA RAMPB SA_N SB_N CLK TNODE thevix_latch
 
 * wire
 cramp_a RAMPA VSS 20f

@@ -1,56 +1,91 @@
 * ramp latch, discharge and steering drive, clock buffer, test mode
-.subckt thevix_latch VDD VSS EN TEST CMPA CMPB RAMPA RAMPB SA_N SB_N CLK TNODE
+.subckt thevix_latch VDD VSS EN TEST PHASE CMPA CMPB RAMPA RAMPB SA_N SB_N CLK TNODE
 
-* reset while disabled or in test
-* minimum inverter and nand, twice-wide pmos; they change only with EN and TEST
-xtestn_p test_n TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtestn_n test_n TEST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* test phase decode
+* phase a holds the latch reset and loads ramp a, phase b holds it set and loads ramp b
+* minimum gates, twice-wide pmos; they change only with TEST and PHASE
+xphn_p phase_n PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xphn_n phase_n PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtan_pa testa_n TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtan_pb testa_n phase_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtan_na testa_n TEST testa_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtan_nb testa_mid phase_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xta_p testa testa_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xta_n testa testa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtbn_pa testb_n TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtbn_pb testb_n PHASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtbn_na testb_n TEST testb_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtbn_nb testb_mid PHASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtb_p testb testb_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtb_n testb testb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset while disabled or in test phase a
 xrst_pa rst EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrst_pb rst test_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrst_pb rst testa_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrst_na rst EN rst_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrst_nb rst_mid test_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrst_nb rst_mid testa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * set side
-* sn is a minimum inverter; qb's two series pmos are four times the nmos width, sized for a
+* sn is a minimum inverter; qb's three series pmos are six times the nmos width, sized for a
 * rise close to its fall
+* the test set enters qb only, so phase b holds q high through the latch's own feedback
+* each test phase masks the comparator that could move the latch against it, so a fault that lifts the
+* loaded ramp past the threshold leaves a static state and not an oscillation
 xsn_p sn CMPA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsn_n sn CMPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xqb_pa qb_mid CMPA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xqb_pb qb q qb_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xqb_na qb CMPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqb_pa qb_top CMPA VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqb_pm qb_top testa_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqb_pc qb_mid testb qb_top VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xqb_pb qb q qb_mid VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* series pair as wide as qb's pmos stack allows, twice the single nmos
+xqb_na qb CMPA qb_low VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xqb_nm qb_low testa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xqb_nb qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqb_nc qb testb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset side, masked while the set input is high
 * with both ramps above threshold the set wins, so one ramp is always discharged
-* three pmos in series at six times the single nmos width, and the two series nmos at twice it,
+* three pmos in series at six times the single nmos width, and the series nmos at twice and three times it,
 * sized for rise and fall close to a minimum inverter's
 xq_pa q_top qb VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xq_pb q_mid rst q_top VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xq_pc q CMPB q_mid VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xq_pd q sn q_mid VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xq_pm q testb_n q_mid VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xq_na q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq_nb q rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xq_nc q CMPB q_low VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_nd q_low sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* three in series at three times the single nmos width
+xq_nc q CMPB q_low VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xq_nd q_low sn q_foot VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xq_nm q_foot testb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * switch drive
 * q and qb are both low during a change, so both ramps are held discharged and both steered
-* qn and qbn drive the 1 um discharge switches, so they are a little above minimum (1 um pmos),
-* the nand's series nmos as wide as its pmos; SA_N and SB_N are minimum inverters into one switch gate each
-xqn_p qn q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn_n qn q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* qbn drives SB_N and a nor, so it is a little above minimum (1 um pmos), the nand's series nmos as wide
+* as its pmos; SA_N and SB_N are minimum inverters, SA_N taken from the clock buffer's first stage
 xqbn_pa qbn qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_pb qbn EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_na qbn qb qbn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_nb qbn_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa_p SA_N qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsa_n SA_N qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsa_p SA_N clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsa_n SA_N clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb_p SB_N qbn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsb_n SB_N qbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* discharge drive, off for the idle ramp in each test phase
+* nor gates of a minimum nmos pair and two series pmos at four times its width, into one 1 um gate each
+xdisa_pa disa_mid SB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisa_pb disa testb disa_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisa_na disa SB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdisa_nb disa testb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdisb_pa disb_mid SA_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisb_pb disb testa disb_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisb_na disb SA_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdisb_nb disb testa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * discharge switches, 1 pF to a few mV well inside a half period
-xdis_a RAMPA qbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdis_b RAMPB qn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdis_a RAMPA disa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdis_b RAMPB disb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clock buffer, 50 fF load
 xclkn_p clk_n q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,11 +94,20 @@ xclk_p CLK clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16
 xclk_n CLK clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * test mode
-* ramp a stays steered and charged into the test load, ramp b is held discharged
-xtest_sw RAMPA TEST TNODE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the steered ramp charges into the test load, the idle one is pulled to VDD so that its comparator
+* output is high, and each comparator is seen at both levels over the two phases
+xtest_sw RAMPA testa TNODE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtest_swb RAMPB testb TNODE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, a static pull on 1 pF
+xpull_a RAMPA testb_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_b RAMPB testa_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator b's complement, read in phase a; minimum, twice-wide pmos
+xcbn_p cmpb_n CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcbn_n cmpb_n CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * test load, the string's own segment so the node tracks VREF
-* 45 segments put the node at 0.30 of VREF, the middle of the checker's window
+* 37 segments put the node at 0.30 of VREF, the middle of the checker's window
 xload00 TNODE load01 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload01 load01 load02 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload02 load02 load03 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -100,27 +144,52 @@ xload32 load32 load33 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload33 load33 load34 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload34 load34 load35 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload35 load35 load36 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload36 load36 load37 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload37 load37 load38 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload38 load38 load39 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload39 load39 load40 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload40 load40 load41 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload41 load41 load42 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload42 load42 load43 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload43 load43 load44 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload44 load44 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload36 load36 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 
-* outputs that are low when fault-free, fed weakly into the test node
-xfeed_ra CMPA feed_a VSS sky130_fd_pr__res_high_po w=0.35 l=268
-xfeed_rb CMPB feed_b VSS sky130_fd_pr__res_high_po w=0.35 l=268
+* outputs that are low when fault-free in each phase, fed weakly into the test node
 xfeed_rc CLK feed_c VSS sky130_fd_pr__res_high_po w=0.35 l=268
-xfeed_sa feed_a TEST TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfeed_sb feed_b TEST TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfeed_sc feed_c TEST TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_re cmpb_n feed_e VSS sky130_fd_pr__res_high_po w=0.35 l=268
+xfeed_sc feed_c testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_se feed_e testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_rd clk_n feed_d VSS sky130_fd_pr__res_high_po w=0.35 l=268
+xfeed_rf sn feed_f VSS sky130_fd_pr__res_high_po w=0.35 l=268
+xfeed_sd feed_d testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_sf feed_f testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* the loaded ramp's own comparator can only sink from the test node, about 50 kohm to VSS while it is high;
+* a feed from its output would close a loop through the ramp and hold the node above the threshold
+xfeed_sa feed_a testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_ra feed_a sink_a VSS sky130_fd_pr__res_high_po w=0.35 l=34
+xsink_a sink_a CMPA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_sb feed_b testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfeed_rb feed_b sink_b VSS sky130_fd_pr__res_high_po w=0.35 l=34
+xsink_b sink_b CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* test loads
+* about 1 Mohm from each logic node to the line that sits at its other level in both test phases
+* (to VDD for the discharge gates, low in both),
+* so a node left on a 10 Mohm open is pulled to the wrong level; at most 1.8 uA each otherwise
+xhold_phase_n phase_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_testa_n testa_n phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_testa testa PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_testb_n testb_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_testb testb phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_rst rst PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_sn sn PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_qb qb PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_q q phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_disa disa VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_disb disb VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_qbn qbn phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_sa_n SA_N phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_sb_n SB_N PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_clk_n clk_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_clk CLK phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
 
 * wire
 cq q VSS 2f
 cqb qb VSS 2f
-cqn qn VSS 3f
+cdisa disa VSS 3f
+cdisb disb VSS 3f
 cqbn qbn VSS 3f
 .ends thevix_latch

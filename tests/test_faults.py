@@ -208,33 +208,76 @@ def test_undetected_groups_by_block_and_kind():
     assert groups == [(("xcore.xcmp_a", "gate open"), 2), (("xcore", "top open"), 1)]
 
 
-def test_transient_solutions_read_as_asked():
-    fallback = ["Note: Transient op started", "Note: Transient op finished successfully"]
-    text = log(block("reference", 0.0, 0.35), *[block(index, 1.8, 0.3, fallback) for index in range(4)],
-               block("reference", 0.0, 0.35))
-    _, outcomes = faults.read_session(text, FOUR, PROBES)
-    assert all(outcome.failed for outcome in outcomes)
+def transient_block(label, low, high, node, extra=()):
+    return [f"fault_begin {label}", *extra, f"v(flag) = {high:e}", f"v(xcore.tnode) = {node:e}",
+            f"flag_low = {low:e}", f"flag_high = {high:e}", f"fault_end {label}"]
+
+
+def test_transient_solutions_are_read_by_the_flag_window():
+    text = log(transient_block("reference", 0.0, 0.01, 0.30), transient_block(0, 1.7, 1.8, 0.9),
+               transient_block(1, 0.0, 1.8, 0.5), transient_block(2, 0.0, 0.02, 0.31),
+               transient_block(3, 1.0, 1.79, 0.0), transient_block("reference", 0.0, 0.01, 0.30))
+    solved, outcomes = faults.read_session(text, FOUR, PROBES, transient=True)
+    assert [solution.reading(1.8) for solution in solved] == ["steadily low", "steadily low"]
+    assert [outcome.reading(1.8) for outcome in outcomes] == ["steadily high", "toggling", "steadily low",
+                                                              "steadily high"]
+    assert [outcome.flagged("flag", 1.8) for outcome in outcomes] == [True, False, False, True]
+
+    # the window decides, not the last value
+    assert not Outcome(FOUR[0], {"flag": 1.8}, "", (0.3, 1.8)).flagged("flag", 1.8)
+    assert Outcome(FOUR[0], {"flag": 0.0}, "", (1.2, 1.8)).flagged("flag", 1.8)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["v(flag) = 1.8", "v(xcore.tnode) = 0.3", "flag_high = 1.8"], "no FLAG window"),
+    (["v(flag) = 1.8", "v(xcore.tnode) = 0.3", "flag_low = 1.8", "flag_high = 0.2"], "above high"),
+    (["v(flag) = 1.8", "v(xcore.tnode) = 0.3", "flag_low = ", "flag_high = 1.8"], "no FLAG window"),
+    (["v(flag) = 1.8", "flag_low = 1.8", "flag_high = 1.8"], "no value of xcore.tnode"),
+    (["Error: timestep too small", "v(flag) = 1.8", "v(xcore.tnode) = 0.3", "flag_low = 1.8", "flag_high = 1.8"],
+     "timestep too small"),
+])
+def test_broken_transient_fails_that_fault(lines, message):
+    text = log(transient_block("reference", 0.0, 0.0, 0.3), ["fault_begin 0", *lines, "fault_end 0"],
+               *[transient_block(index, 0.0, 0.0, 0.3) for index in (1, 2, 3)],
+               transient_block("reference", 0.0, 0.0, 0.3))
     _, outcomes = faults.read_session(text, FOUR, PROBES, transient=True)
-    assert not any(outcome.failed for outcome in outcomes)
-    broken = text.replace(fallback[1], "Error: Transient op failed, timestep too small", 1)
-    _, outcomes = faults.read_session(broken, FOUR, PROBES, transient=True)
-    assert [bool(outcome.failed) for outcome in outcomes] == [True, False, False, False]
+    assert message in outcomes[0].failed
+    assert not outcomes[0].flagged("flag", 1.8)
+    with pytest.raises(ScanError):
+        outcomes[0].reading(1.8)
 
 
-def test_control_with_a_transient_in_place_of_the_operating_point():
+def test_transient_control_reads_flag_over_the_last_window():
     found = faults.fault_list(devices())
-    lines = faults.control(found, faults.insert(devices(), found), ["out"], settle=5e-6)
-    assert lines[0] == "optran 0 0 0 1e-08 5e-06 0"
-    assert lines.count("op") == len(found) + 2
+    inserted = faults.insert(devices(), found)
+    lines = faults.transient_control(found[:2], inserted, ["flag", "out"], "flag", 4e-6, 1e-6)
+    assert lines.count("tran 1e-08 4e-06 uic") == 4
+    assert lines.count("meas tran flag_low min v(flag) from=3e-06 to=4e-06") == 4
+    assert lines.count("meas tran flag_high max v(flag) from=3e-06 to=4e-06") == 4
+    assert 'echo "v(out) = $&probe1"' in lines
+    assert lines.index("alter rfault0 = 10") < lines.index("echo fault_begin 0") < lines.index("alter rfault0 = 1e+12")
+    assert not any(line.startswith("optran") or line == "op" for line in lines)
+    with pytest.raises(ScanError):
+        faults.transient_control(found[:1], inserted, ["flag"], "flag", 1e-6, 2e-6)
 
 
-def test_settled_keeps_the_later_solution_only_when_it_agrees():
-    early = Outcome(FOUR[0], {"flag": 0.0, "tnode": 0.35})
-    assert faults.settled(early, Outcome(FOUR[0], {"flag": 0.01, "tnode": 0.352}), PROBES[:1] + ["tnode"],
-                          "flag", 1.8).failed == ""
-    late = faults.settled(early, Outcome(FOUR[0], {"flag": 1.7, "tnode": 0.35}), ["flag", "tnode"], "flag", 1.8)
-    assert "FLAG still moving" in late.failed
-    late = faults.settled(early, Outcome(FOUR[0], {"flag": 0.0, "tnode": 0.30}), ["flag", "tnode"], "flag", 1.8)
-    assert "v(tnode) still moving" in late.failed
-    failed = Outcome(FOUR[0], {}, "Error: Transient op failed")
-    assert faults.settled(failed, Outcome(FOUR[0], {"flag": 0.0, "tnode": 0.35}), ["tnode"], "flag", 1.8).failed
+def test_distance_outside_the_window():
+    assert faults.beyond(0.40, 0.25, 0.34) == pytest.approx(0.06)
+    assert faults.beyond(0.20, 0.25, 0.34) == pytest.approx(0.05)
+    assert faults.beyond(0.30, 0.25, 0.34) == pytest.approx(-0.04)
+    with pytest.raises(ScanError):
+        faults.beyond(0.3, 0.34, 0.25)
+
+
+def test_margin_counts_a_fault_once_in_either_phase():
+    first = {FOUR[0]: Outcome(FOUR[0], {"flag": 1.8, "tnode": 0.40}),
+             FOUR[1]: Outcome(FOUR[1], {"flag": 1.8, "tnode": 0.35}),
+             FOUR[2]: Outcome(FOUR[2], {"flag": 0.0, "tnode": 0.30}),
+             FOUR[3]: Outcome(FOUR[3], {"flag": 0.0, "tnode": 0.10})}
+    second = {FOUR[2]: Outcome(FOUR[2], {"flag": 1.8, "tnode": 0.20}),
+              FOUR[3]: Outcome(FOUR[3], {"flag": 1.8, "tnode": 0.24}, "Error: no convergence")}
+    # 0.40 clears 0.34 by 60 mV, 0.35 only by 10 mV, phase two's 0.20 clears 0.25 by 50 mV, a failed one never counts
+    assert faults.with_margin([first, second], FOUR, "tnode", 0.25, 0.34, 0.025, "flag", 1.8) == 2
+    assert faults.with_margin([second, first], FOUR, "tnode", 0.25, 0.34, 0.025, "flag", 1.8) == 2
+    assert faults.with_margin([first, second], FOUR, "tnode", 0.25, 0.34, 0.005, "flag", 1.8) == 3
+    assert faults.with_margin([first, second], FOUR, "tnode", 0.25, 0.34, 0.055, "flag", 1.8) == 1

@@ -134,8 +134,9 @@ def analog(code, en_at=100e-9, test=0, check=0):
     text = "vsupply vdd 0 {vdd}\nvground vss 0 0\n" + reference()
     text += pin("en", "en", "{vdd}", en_at)
     text += pin("test", "test", "{vdd}" if test else 0)
+    text += pin("phase", "phase", 0)
     text += pin("chk", "chk", "{vdd}" if check else 0)
     text += code_pins(code)
-    text += "xdut vdd vss vref en test chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog\n"
+    text += "xdut vdd vss vref en test phase chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog\n"
     text += "cclk clk vss 50f\n"
     return text

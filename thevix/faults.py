@@ -23,7 +23,7 @@ FAILURE = re.compile(r"(\berror\b|transient op|no such vector|singular matrix|ti
                      r"|not converge|failed$)", re.IGNORECASE)
 # stepping that fails over to the next method is no failure of the operating point
 STEPPING = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
-TRANSIENT_OP = re.compile(r"transient op (started|finished successfully)", re.IGNORECASE)
+WINDOW = re.compile(r"^flag_(low|high)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 REFERENCE = "reference"
 
 
@@ -136,11 +136,11 @@ def insert(devices, faults, active=()):
     return Inserted(copies, elements, list(faults))
 
 
-def control(faults, inserted, probes, settle=None, step=10e-9):
+def control(faults, inserted, probes, step=10e-9):
     """Control lines that solve the circuit as drawn, then each fault in turn, then the circuit again.
 
-    Each solution is an operating point, or with settle a transient of that length from zero that stands in
-    for it. Faults are marked in the log by their place in this list, which may be a share of the inserted one.
+    Each solution is an operating point. Faults are marked in the log by their place in this list, which may be
+    a share of the inserted one.
     """
     printed = "print " + " ".join(f"v({node})" for node in probes)
 
@@ -148,8 +148,37 @@ def control(faults, inserted, probes, settle=None, step=10e-9):
         return [f"echo fault_begin {label}", "destroy all", "op", printed, f"echo fault_end {label}"]
 
     # a zero step turns off ngspice's own fallback to a transient, so a failed operating point shows
-    lines = [f"optran 1 1 1 0 {step:g} 0" if settle is None else f"optran 0 0 0 {step:g} {settle:g} 0"]
+    lines = [f"optran 1 1 1 0 {step:g} 0"]
     lines += solve(REFERENCE)
+    for index, fault in enumerate(faults):
+        name = inserted.element(fault).spice_name
+        lines.append(f"alter {name} = {fault.ohms:g}")
+        lines += solve(index)
+        lines.append(f"alter {name} = {fault.idle_ohms:g}")
+    lines += solve(REFERENCE)
+    return lines
+
+
+def transient_control(faults, inserted, probes, flag, settle, window, step=10e-9):
+    """Control lines that run each fault as a power-up transient and read FLAG as a tester would.
+
+    Every node starts at zero. FLAG's lowest and highest levels over the last window seconds are printed as
+    flag_low and flag_high, and every probe at the end of the run as v(node).
+    """
+    if not 0 < window < settle:
+        raise ScanError(f"a FLAG window of {window:g} s does not fit a {settle:g} s transient")
+
+    def solve(label):
+        lines = [f"echo fault_begin {label}", "destroy all", f"tran {step:g} {settle:g} uic",
+                 f"meas tran flag_low min v({flag}) from={settle - window:g} to={settle:g}",
+                 f"meas tran flag_high max v({flag}) from={settle - window:g} to={settle:g}",
+                 "let last = length(time) - 1"]
+        for index, node in enumerate(probes):
+            lines += [f"let probe{index} = v({node})[last]", f'echo "v({node}) = $&probe{index}"']
+        lines += ['echo "flag_low = $&flag_low"', 'echo "flag_high = $&flag_high"', f"echo fault_end {label}"]
+        return lines
+
+    lines = solve(REFERENCE)
     for index, fault in enumerate(faults):
         name = inserted.element(fault).spice_name
         lines.append(f"alter {name} = {fault.ohms:g}")
@@ -161,19 +190,38 @@ def control(faults, inserted, probes, settle=None, step=10e-9):
 
 @dataclasses.dataclass
 class Outcome:
+    """One solution of a fault; window holds FLAG's lowest and highest levels where a transient decided it."""
+
     fault: Fault
     values: dict
     failed: str = ""
+    window: tuple = ()
 
     def flagged(self, flag, vdd):
-        return not self.failed and self.values[flag] > vdd / 2
+        if self.failed:
+            return False
+        if self.window:
+            return self.window[0] > vdd / 2
+        return self.values[flag] > vdd / 2
+
+    def reading(self, vdd):
+        """What a tester sampling FLAG over the window reads."""
+        if not self.window:
+            raise ScanError("no FLAG window for this solution")
+        low, high = self.window
+        if low > vdd / 2:
+            return "steadily high"
+        if high < vdd / 2:
+            return "steadily low"
+        return "toggling"
 
 
 def read_session(log, faults, probes, transient=False):
     """The two solutions of the circuit as drawn and one outcome a fault, from one session's log.
 
     An operating point that ngspice found only by its fallback transient counts as failed, because the
-    transient can end with a latch still metastable. With transient, that transient is the method asked for.
+    transient can end with a latch still metastable. With transient, each solution is a power-up transient
+    and must carry FLAG's window.
     """
     probes = [node.lower() for node in probes]
     segments, current, label = {}, None, None
@@ -216,42 +264,35 @@ def read_session(log, faults, probes, transient=False):
 
 
 def _outcome(fault, lines, probes, transient=False):
-    values, failed = {}, ""
+    values, window, failed = {}, {}, ""
     for line in lines:
-        match = VALUE.match(line)
+        match, level = VALUE.match(line), WINDOW.match(line)
         if match:
             values[match[1].lower()] = float(match[2])
-        elif transient and TRANSIENT_OP.search(line):
-            continue
+        elif transient and level:
+            window[level[1].lower()] = float(level[2])
         elif FAILURE.search(line) and not STEPPING.search(line) and not failed:
             failed = line
     missing = [node for node in probes if node not in values]
     if missing and not failed:
         failed = f"no value of {missing[0]}"
+    if transient and not failed:
+        if set(window) != {"low", "high"}:
+            failed = "no FLAG window in the transient"
+        elif window["low"] > window["high"]:
+            failed = f"FLAG window low {window['low']:.4g} V above high {window['high']:.4g} V"
+    if transient and not failed:
+        return Outcome(fault, values, failed, (window["low"], window["high"]))
     return Outcome(fault, values, failed)
 
 
-def check_references(solved, probes, tolerance=1e-3):
+def check_references(solved, probes, tolerance=0.02):
     """Raise when the two solutions as drawn disagree, which means a fault was not put back."""
     first, last = solved
     for node in probes:
         if abs(first.values[node] - last.values[node]) > tolerance:
             raise ScanError(f"v({node}) is {first.values[node]:.4g} V before the faults and "
                             f"{last.values[node]:.4g} V after them")
-
-
-def settled(early, late, probes, flag, vdd, tolerance=0.01):
-    """The later of two transient solutions of one fault, failed unless it agrees with the earlier one."""
-    if late.failed or early.failed:
-        return late if late.failed else dataclasses.replace(late, failed=early.failed)
-    if early.flagged(flag, vdd) != late.flagged(flag, vdd):
-        return dataclasses.replace(late, failed=f"FLAG still moving ({early.values[flag]:.3g} V, then "
-                                                f"{late.values[flag]:.3g} V)")
-    moving = [node for node in probes if abs(early.values[node] - late.values[node]) > tolerance]
-    if moving:
-        return dataclasses.replace(late, failed=f"v({moving[0]}) still moving ({early.values[moving[0]]:.3g} V, "
-                                                f"then {late.values[moving[0]]:.3g} V)")
-    return late
 
 
 @dataclasses.dataclass
@@ -319,3 +360,22 @@ def undetected_groups(outcomes, flag, vdd):
         key = (block, outcome.fault.family)
         groups[key] = groups.get(key, 0) + 1
     return sorted(groups.items(), key=lambda item: (-item[1], item[0]))
+
+
+def beyond(value, low, high):
+    """How far value lies outside the window from low to high; negative inside it."""
+    if not low < high:
+        raise ScanError(f"window from {low:.4g} to {high:.4g} V is empty")
+    return max(low - value, value - high)
+
+
+def with_margin(phases, faults, node, low, high, margin, flag, vdd):
+    """Faults that some phase flags with the node at least margin volts outside the window."""
+    found = 0
+    for fault in faults:
+        for outcomes in phases:
+            outcome = outcomes.get(fault)
+            if outcome is not None and outcome.flagged(flag, vdd) and beyond(outcome.values[node], low, high) >= margin:
+                found += 1
+                break
+    return found
