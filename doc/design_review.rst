@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through it at the worst corner
 and by recomputing its budgets. Each finding below held for the plan and was fixed there. The
 last column names the bench or run that covers it. A second reading of the plan added four cases,
-listed after the first twelve.
+listed after the first twelve, and a reading of the first cut's netlists added seven more.
 
 First review
 ------------
@@ -122,10 +122,12 @@ Second review
      - In a static test state no single node sees half of the core's faults, because the
        comparator and latch outputs are hidden from the ramp node.
      - serious
-     - The comparator outputs and CLK, which are low when fault-free, feed the test node through
-       400 kohm each in test mode. The case still holds: the scan finds 32.8% at tt, and no
-       further feed node lifts it past 38.8%, so the test state itself must change. Open.
-     - ``faultscan`` bench and its node ranking; ``coverage_typical`` in ``signoff/pending``
+     - Two complementary test phases, selected by PHASE (TRIM_IN0) while TEST is high, with the
+       idle ramp pulled to VDD so that each comparator is read at both output levels, the
+       comparator that watches the loaded ramp masked from the latch, outputs that are low in each
+       phase fed into the test node, and 1 Mohm loads on the logic nodes. The count below gives
+       56.4% at tt.
+     - ``faultscan`` bench (``coverage_typical``, ``margin_coverage_pct``)
    * - 15
      - The 31 to 32 code step of the DAC can be negative or 2.5% with a 5% unit mismatch, and no
        bench runs the DAC with mismatch.
@@ -141,3 +143,223 @@ Second review
      - These two rows stay open until the core is drawn and extracted. The range and step rows
        stay on the schematic.
      - ``signoff/pending`` rows for the drawn core
+
+Third review
+------------
+
+Held on the first cut's netlists and failure notes, partly by re-running them at corners and
+faults that CI does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Gate opens, capacitor opens and test-load segment shorts never show at DC, and in one static
+       state a gate device shows at most half of its faults, so one state cannot reach 55%.
+     - serious
+     - The two-phase state counted below, built after its count and confirmed by the scan at tt,
+       ss_cold and ff_hot.
+     - ``faultscan`` bench at every corner, the count below
+   * - 18
+     - The whole core's ground return cannot be the sensed current: 60 uA into the 65.7 kohm test
+       load is about 4 V.
+     - serious
+     - No return is summed. Discharge, capacitors and logic stay on VSS. Only the charging current
+       and the small feeds of outputs that are low in each phase reach the test node.
+     - ``faultscan``, ``startup`` and ``drift`` benches
+   * - 19
+     - A tail's gate-source short puts PB at VDD, the checker's comparators lose their bias and
+       FLAG reads a pass.
+     - serious
+     - The checker's comparators drive pass signals that PB-fed sources hold high against
+       700 kohm pull-downs, and FLAG is asserted unless both pass, so a lost bias reads as a flag.
+     - ``failsafe`` bench, the project's row ``checker_failsafe``
+   * - 20
+     - A lost comparator feed put the test node 1 mV past the upper tap, while the fault-free node
+       spreads by about 25 mV over mismatch.
+     - serious
+     - The scan prints, beside the coverage, the share of faults that land at least 25 mV outside
+       the window (54.0% at tt). The feeds of the loaded ramp's comparator became 50 kohm sinks, so
+       a flipped comparator pulls the node far below the window.
+     - ``faultscan`` bench (``margin_coverage_pct``)
+   * - 21
+     - The kit's corner shift depends on a device's finger count, so the binary DAC's carries step
+       further at the skewed corners.
+     - serious
+     - Switched groups built from identical single-unit instances, fixed parts left as scaled
+       devices, ramp capacitors re-centred.
+     - ``trim`` bench at every corner, crossings at sf and fs
+   * - 22
+     - The step row with mismatch is out of reach by area.
+     - moderate
+     - Three recorded attempts; the row stays unmet with its best figure and the trimmed error that
+       the worst step allows.
+     - ``trim`` bench (``trimmed_error_bound_pct``)
+   * - 23
+     - A second phase doubles the scan.
+     - moderate
+     - The second phase runs only on the faults that the first one missed, and failed operating
+       points are retried by count, at most 24 power-up transients a phase.
+     - CI wall time and CPU time printed by ``.ci/run``
+
+Self-test state and its count
+-----------------------------
+
+TEST forces code 32. PHASE selects which ramp is loaded, and the tester reads FLAG once in each
+phase with the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Phase a (PHASE low)
+     - Phase b (PHASE high)
+   * - latch
+     - reset by ``rst``, q low
+     - set through qb by ``testb``, q high
+   * - ramp a
+     - steered, on the test load through ``xtest_sw``
+     - discharge off, pulled to VDD by ``xpull_a``
+   * - ramp b
+     - discharge off, pulled to VDD by ``xpull_b``
+     - steered, on the test load through ``xtest_swb``
+   * - comparator a
+     - low, masked from the latch, sinks the node through 50 kohm if it rises
+     - high, its complement sn fed to the node
+   * - comparator b
+     - high, its complement fed to the node
+     - low, masked from the latch, sinks the node through 50 kohm if it rises
+   * - feeds into the node (400 kohm)
+     - CLK, comparator b's complement
+     - clk_n, sn
+   * - test node
+     - 0.305 V at tt
+     - 0.307 V at tt
+
+Each logic node carries about 1 Mohm to the line (PHASE, its complement, or VDD for the two
+discharge gates) that sits at the node's other level in both phases, so a node left on a 10 Mohm
+open is pulled to the wrong level. The loaded ramp's comparator is masked from the latch because
+a fault that lifts the loaded ramp past the threshold would otherwise flip the latch, discharge
+the ramp and oscillate. A feed from that comparator's own output was tried first and closed a
+loop through the ramp that held the node at 0.55 V on a fault-free power-up, so it became a sink.
+
+The count is the scan of every core fault in phase a, then of the faults that phase a missed in
+phase b, with the watched node read against the checker's taps (0.2525 and 0.3407 V at tt). The
+per-fault table, with the node and FLAG in each phase, is written by the bench to
+``build/signoff/.../faultscan/faults.txt``. By block, at tt, 27 C and 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Faults
+     - Phase a
+     - Phase b adds
+     - Detected
+     - 25 mV past the window
+     - Gate and capacitor opens
+   * - comparator a
+     - 60
+     - 22
+     - 10
+     - 32
+     - 31
+     - 10
+   * - comparator b
+     - 60
+     - 18
+     - 15
+     - 33
+     - 32
+     - 10
+   * - ramp capacitors
+     - 4
+     - 2
+     - 0
+     - 2
+     - 2
+     - 2
+   * - steering switches
+     - 12
+     - 6
+     - 4
+     - 10
+     - 10
+     - 2
+   * - test decode
+     - 84
+     - 34
+     - 24
+     - 58
+     - 58
+     - 14
+   * - latch and reset
+     - 168
+     - 40
+     - 42
+     - 82
+     - 82
+     - 28
+   * - switch and discharge drive
+     - 84
+     - 28
+     - 20
+     - 48
+     - 48
+     - 14
+   * - clock buffer
+     - 24
+     - 6
+     - 7
+     - 13
+     - 13
+     - 4
+   * - test switches and pulls
+     - 24
+     - 11
+     - 5
+     - 16
+     - 16
+     - 4
+   * - feeds, sinks and comparator b's complement
+     - 72
+     - 29
+     - 18
+     - 47
+     - 33
+     - 10
+   * - logic test loads
+     - 32
+     - 13
+     - 3
+     - 16
+     - 15
+     - 0
+   * - test load segments
+     - 74
+     - 37
+     - 0
+     - 37
+     - 37
+     - 0
+   * - total
+     - 698
+     - 246
+     - 148
+     - 394 (56.4%)
+     - 377 (54.0%)
+     - 98
+
+The same scan gives 56.9% at ss_cold and 57.0% at ff_hot. The ceiling is set by the 98 gate and
+capacitor opens, the 37 segment shorts and the opens of the 16 logic test loads, which no DC level
+can show, and by the devices whose gates no phase changes: each comparator's tail and gain-stage
+source (PB), its threshold input (VTH) and its disable pull-up (EN), the latch's EN devices
+(``xrst_pa``, ``xrst_na``, ``xqbn_pb``, ``xqbn_nb``) and the decode's TEST devices (``xtan_pa``,
+``xtan_na``, ``xtbn_pa``, ``xtbn_na``). A device that is always on can show only its opens and
+gate shorts, and one that is always off only its drain-source and gate shorts.
