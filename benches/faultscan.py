@@ -29,6 +29,9 @@ PHASES = (0, 1)
 # coverages are extra figures.
 RETRIED = ("core",)
 RETRY_LIMIT = 24
+
+# the converter's and DAC's faults are read in the first phase only, to keep the scan's CPU time in bounds
+BOTH_PHASES = ("core",)
 SETTLE = 4e-6
 FLAG_WINDOW = 1e-6
 
@@ -103,8 +106,9 @@ def stimulus(phase):
 
 
 def session_deck(setup, circuit, control, title, phase):
+    # KLU solves these operating points about 30% faster than the default solver, with the same results
     lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus(phase).rstrip(),
-             *circuit.lines(), ".control", "set num_threads=1", *control, ".endc", ".end"]
+             *circuit.lines(), ".control", "set num_threads=1", "option klu", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -133,12 +137,12 @@ def run_sessions(folder, texts):
         return [job.result() for job in jobs]
 
 
-def same_references(solved, probes):
+def same_references(solved, probes, strict):
     for reference in solved[1:]:
-        faults.check_references([solved[0], reference], probes)
+        faults.check_references([solved[0], reference], probes, strict=strict)
 
 
-def scan_phase(setup, circuit, folder, phase, chosen, probes):
+def scan_phase(setup, circuit, folder, phase, chosen, probes, strict):
     """Outcomes of the chosen faults in one test phase, and the fault-free solution of that phase."""
     # sessions alter their own share of one netlist that holds every fault element
     chunks = [chunk for chunk in (chosen[index::SESSIONS] for index in range(SESSIONS)) if chunk]
@@ -150,7 +154,7 @@ def scan_phase(setup, circuit, folder, phase, chosen, probes):
         references, found = faults.read_session(log, chunk, probes)
         solved += references
         outcomes.update(zip(chunk, found))
-    same_references(solved, probes)
+    same_references(solved, probes, strict)
     reference = solved[0].values
     if reference[FLAG] > setup.vdd / 2:
         raise BenchError(f"FLAG is high ({reference[FLAG]:.3g} V) in phase {phase} on the circuit as drawn")
@@ -182,15 +186,17 @@ def scan(setup, cells):
     folder = setup.folder / "faultscan"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # the second phase reads only the faults that the first one missed
+    # the second phase reads only the core faults that the first one missed
     references, phases, retried = [], [], 0
     remaining = every
     for phase in PHASES:
-        reference, outcomes, count = scan_phase(setup, circuit, folder, phase, remaining, probes)
+        reference, outcomes, count = scan_phase(setup, circuit, folder, phase, remaining, probes,
+                                                [FLAG, watched, *taps])
         references.append(reference)
         phases.append(outcomes)
         retried += count
-        remaining = [fault for fault in remaining if not outcomes[fault].flagged(FLAG, setup.vdd)]
+        remaining = [fault for fault in remaining if not outcomes[fault].flagged(FLAG, setup.vdd)
+                     and fault.group in BOTH_PHASES]
     merged = {}
     for outcomes in reversed(phases):
         merged.update(outcomes)
@@ -236,7 +242,7 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
               f"{references[-1][watched]:.4f} V in phase {PHASES[-1]}, window {low:.4f} to {high:.4f} V.",
               f"Coverage by FLAG: core {results['core'].percent:.1f}% ({results['core'].detected} of "
               f"{results['core'].faults}; phase {PHASES[0]} {by_phase[0]}, phase {PHASES[-1]} adds {by_phase[-1]}), "
-              f"vtoi {results['vtoi'].percent:.1f}%, dac {results['dac'].percent:.1f}%.",
+              f"vtoi {results['vtoi'].percent:.1f}% and dac {results['dac'].percent:.1f}% (phase {PHASES[0]} only).",
               f"Detected with the watched node at least {1000 * MARGIN:.0f} mV outside the window: {margined} "
               f"({100 * margined / len(core):.1f}%).", "", "Undetected core faults by block and kind:"]
     lines += [f"  {count:>4d}  {block or '(top)'}  {family}"

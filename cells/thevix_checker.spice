@@ -17,13 +17,13 @@ xpassn sense CHK_EN TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xpassp sense chk_en_n TNODE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 csense sense VSS 10f
 
-* tap ladder, vl = 0.255 and vh = 0.345 of VREF
+* tap ladder, vl = 0.259 and vh = 0.371 of VREF
 * w=0.5 bodies about 40 um long keep the head share near 2% in every leg, so the ratios hold over temperature
-xrtop1 VREF top1 VSS sky130_fd_pr__res_high_po w=0.5 l=39.8
-xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.5 l=39.8
-xrtop3 top2 vh VSS sky130_fd_pr__res_high_po w=0.5 l=39.8
-xrmid vh vl VSS sky130_fd_pr__res_high_po w=0.5 l=15.8
-xrbot vl foot VSS sky130_fd_pr__res_high_po w=0.5 l=46.6
+xrtop1 VREF top1 VSS sky130_fd_pr__res_high_po w=0.5 l=38.25
+xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.5 l=38.25
+xrtop3 top2 vh VSS sky130_fd_pr__res_high_po w=0.5 l=38.25
+xrmid vh vl VSS sky130_fd_pr__res_high_po w=0.5 l=19.9
+xrbot vl foot VSS sky130_fd_pr__res_high_po w=0.5 l=46.83
 * full supply on the gate, about 200 ohm at ss_cold
 xfoot foot CHK_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvh vh VSS 5f

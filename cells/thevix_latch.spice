@@ -107,7 +107,8 @@ xcbn_p cmpb_n CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xcbn_n cmpb_n CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * test load, the string's own segment so the node tracks VREF
-* 37 segments put the node at 0.30 of VREF, the middle of the checker's window
+* 36 segments put the node near 0.30 V, where corners, temperature and mismatch spread it evenly inside
+* the checker's window
 xload00 TNODE load01 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload01 load01 load02 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload02 load02 load03 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -143,8 +144,7 @@ xload31 load31 load32 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload32 load32 load33 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload33 load33 load34 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload34 load34 load35 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload35 load35 load36 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload36 load36 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload35 load35 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 
 * outputs that are low when fault-free in each phase, fed weakly into the test node
 xfeed_rc CLK feed_c VSS sky130_fd_pr__res_high_po w=0.35 l=268

@@ -284,3 +284,69 @@ most of the CI run's 35 min.
 The search bench keeps every node of the whole macro in memory (about 2.7 GB a run in the same
 CI run) because its deck has no ``save`` line; the figures are unaffected, and the deck should
 save only CLK, DONE, the code outputs and VDD.
+
+Two-phase self-test state
+-------------------------
+
+The single static state of the first cut found 33.1% of the core list at tt (attempt 1, above).
+The attempts below were scanned with ``benches/faultscan.py`` on the core faults at tt, 27 C and
+1.8 V, each phase's operating points read against the checker's taps. Each added device adds six
+faults to the list, so every figure is on the list as it stood.
+
+- Attempt 2: a second phase selected by PHASE (TRIM_IN0) that mirrors the first. Phase b sets the
+  latch through qb, loads ramp b through a second test switch and discharges ramp a, and CLK's
+  feed gives way to clk_n's. 260 of 570 faults, 45.6%. Nearly every latch device still hid its
+  source and drain opens, because a node left on a 10 Mohm open keeps its level when nothing
+  loads it, and every comparator sat at the same output level in both phases.
+- Attempt 3: about 1 Mohm from each logic node to the line (PHASE or its complement) that sits at
+  the node's other level in both phases, and the fail-safe checker below. 339 of 600, 56.5%. The
+  same state at ss_cold lost the operating point of 73 faults (next section).
+- Attempt 4: the comparator that watches the loaded ramp masked from the latch, so that no single
+  fault can make the test state oscillate. 336 of 624, 53.8% at tt and 51.4% at ss_cold, with
+  six power-up transients at ss_cold.
+- Attempt 5 (in the circuit now): the idle ramp is no longer discharged but pulled to VDD, so
+  each comparator is read high in one phase and low in the other, with the complements sn and
+  cmpb_n fed to the node where their comparator is high. 394 of 698, 56.4% at tt, 56.9% at
+  ss_cold and 57.0% at ff_hot, 54.0% at tt with the node at least 25 mV outside the window.
+
+The first version of attempt 5 kept the feed from the loaded ramp's own comparator. On a
+fault-free power-up in ``benches/bist.sp`` the node then settled at 0.55 V with FLAG high,
+because a high comparator output fed the node, the node is the ramp, and the ramp held the
+comparator high. That feed became a 50 kohm sink switched by the comparator's output, which can
+only pull the node down, and the test load went from 45 to 37 segments to restore the level.
+
+The 16 logic test loads cost supply current and speed in normal operation. At tt the supply
+current at code 63 rose from 99.5 to 124.7 uA (``signoff sim signoff/thevix.toml supply --corner
+tt``), partly static current through the loads and partly their body capacitance, and code 32
+slowed from 7.850 to 7.813 MHz (``make osc CORNER=tt``), which the trim takes up.
+
+Operating points of the fault scan at ss_cold
+---------------------------------------------
+
+The 71 core faults whose operating point failed at ss_cold in the first cut (73 with the state of
+attempt 3) were the 45 test-load opens, faults that flip comparator b, and faults of the clock
+buffer. Each lifts the loaded ramp past the threshold or moves the latch against the test reset.
+The latch is set-dominant, so the set won, the discharge switch emptied the loaded ramp, the
+comparator fell and the test reset took the latch back: the faulty test state oscillated and had
+no operating point. At tt Newton's method still found the unstable equilibrium, at -40 C it did
+not, and the transients of 2.5 and 5 us then ran for 20 min. In each phase the comparator that
+watches the loaded ramp is now masked from the latch by one series nmos and one parallel pmos
+(``xqb_nm`` and ``xqb_pm`` in phase a, ``xq_nm`` and ``xq_pm`` in phase b), so such a fault
+leaves the ramp high and the state static.
+
+A core fault whose operating point still fails is run as a power-up transient of 4 us, all nodes
+from zero, and decided as a tester reads FLAG over the last microsecond: steadily high is
+detected, steadily low or toggling is not, each listed by name in the scan's report. At most 24
+such transients run in each phase. The scan of attempt 5 needed 20 of them at tt, 13 at ss_cold
+and 3 at ff_hot.
+
+Fail-safe checker
+-----------------
+
+The checker's comparators drove ``below`` and ``above`` high through PB-fed sources, and FLAG was
+their OR. A comparator tail's gate-source short puts PB at VDD, both sources turn off, both
+outputs fall and FLAG read a pass (``benches/failsafe.sp`` with the first cut's checker:
+``flag_lost_bias = 0``, PB at 1.80 V, tt). The comparators now drive pass signals, high when the
+node is above VL and below VH, each held against a 700 kohm pull-down by its PB-fed source, and
+FLAG is asserted unless both pass. With PB lost the pass signals fall and FLAG rises
+(``flag_lost_bias = 1`` at tt). The project's row ``checker_failsafe`` holds this at every corner.

@@ -141,10 +141,14 @@ def test_missing_value_fails_that_fault():
 
 
 def test_references_must_agree():
-    first = Outcome(None, {"n": 0.35})
-    faults.check_references([first, Outcome(None, {"n": 0.3505})], ["n"])
+    first = Outcome(None, {"n": 0.35, "stack": 1.48})
+    faults.check_references([first, Outcome(None, {"n": 0.3505, "stack": 1.51})], ["n", "stack"], strict=["n"])
+    with pytest.raises(ScanError, match="v\\(n\\)"):
+        faults.check_references([first, Outcome(None, {"n": 0.355, "stack": 1.48})], ["n", "stack"], strict=["n"])
+    with pytest.raises(ScanError, match="v\\(stack\\)"):
+        faults.check_references([first, Outcome(None, {"n": 0.35, "stack": 0.2})], ["n", "stack"], strict=["n"])
     with pytest.raises(ScanError):
-        faults.check_references([first, Outcome(None, {"n": 0.37})], ["n"])
+        faults.check_references([Outcome(None, {"n": 0.35}), Outcome(None, {})], ["n"])
 
 
 def test_coverage_counts_failed_flags_as_undetected():

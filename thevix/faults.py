@@ -286,11 +286,19 @@ def _outcome(fault, lines, probes, transient=False):
     return Outcome(fault, values, failed)
 
 
-def check_references(solved, probes, tolerance=0.02):
-    """Raise when the two solutions as drawn disagree, which means a fault was not put back."""
+def check_references(solved, probes, tolerance=0.1, strict=(), strict_tolerance=2e-3):
+    """Raise when the two solutions as drawn disagree, which means a fault was not put back.
+
+    Internal nodes of stacks that are off are set by leakage and move by tens of millivolts between
+    solutions, so every probe gets a loose tolerance and only the strict ones, the nodes that the
+    checker reads, a tight one.
+    """
     first, last = solved
     for node in probes:
-        if abs(first.values[node] - last.values[node]) > tolerance:
+        if node not in first.values or node not in last.values:
+            raise ScanError(f"v({node}) is missing from a solution of the circuit as drawn")
+        limit = strict_tolerance if node in strict else tolerance
+        if abs(first.values[node] - last.values[node]) > limit:
             raise ScanError(f"v({node}) is {first.values[node]:.4g} V before the faults and "
                             f"{last.values[node]:.4g} V after them")
 

@@ -42,6 +42,8 @@ def main(argv=None):
     parser.add_argument("--process", choices=kit.PROCESSES, required=True)
     parser.add_argument("--temps", type=float, nargs="+", default=[27.0])
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--res", choices=kit.PASSIVES)
+    parser.add_argument("--cap", choices=kit.PASSIVES)
     parser.add_argument("--seeds", type=int, help="mismatch seeds 1..N; without it, one run without mismatch")
     parser.add_argument("--flag", help="figure that must stay 0 in every run")
     parser.add_argument("--out", type=Path, required=True)
@@ -50,7 +52,7 @@ def main(argv=None):
         if args.seeds is not None and args.seeds < 1:
             raise deck.DeckError(f"seed count {args.seeds} is below 1")
         for temp in args.temps:
-            kit.check_corner(args.process, temp, args.vdd)
+            kit.check_corner(args.process, temp, args.vdd, args.res or "typical", args.cap or "typical")
         body(args.deck)
     except (deck.DeckError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -59,7 +61,7 @@ def main(argv=None):
     seeds = list(range(1, args.seeds + 1)) if args.seeds else [None]
     raised = []
     for temp in args.temps:
-        setup = deck.standalone(args.out / f"{temp:g}C", args.process, temp, args.vdd)
+        setup = deck.standalone(args.out / f"{temp:g}C", args.process, temp, args.vdd, args.res, args.cap)
         for seed in seeds:
             folder = setup.folder / (f"seed{seed:02d}" if seed else "nominal")
             try:

@@ -66,6 +66,21 @@ is why the stretch coverage reads 18.6% there.
 | Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.26607 | % | ff_hot temp=27 vdd=1.8 | 0.26607 | 0.63148 | met on the schematic | schematic |
 | Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 1.5166 | % | ss_cold temp=27 vdd=1.8 | 1.1878 | 1.5166 | missed on the schematic | schematic |
 
+## Self-test
+
+With EN, TEST and CHK_EN high the oscillator stands still at code 32 and the window checker reads
+the test node, where the steered ramp charges into a resistor load matched to the string. TRIM_IN0
+selects the test phase, and the tester reads FLAG once in each:
+
+| TRIM_IN0 | Phase | Latch | Ramp A | Ramp B |
+|---|---|---|---|---|
+| 0 | a | reset | on the test load | pulled to VDD |
+| 1 | b | set | pulled to VDD | on the test load |
+
+FLAG low in both phases is a pass. FLAG is also asserted when the checker's comparators lose
+their bias. The procedure is test-mode entry, FLAG read at 27 C in phase a and in phase b, TEST and
+CHK_EN low, the trim search, then a frequency check at the searched code.
+
 ## Getting started
 
 The kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog and `signoff` must be installed. `signoff`
@@ -89,8 +104,8 @@ every configuration in `signoff/`, then prints `signoff/pending` and its own wal
 |---|---|
 | `make osc CORNER=ss TEMP=-40 CODE=32` | oscillator frequency at one code, any kit corner (tt, ss, ff, sf, fs) and temperature from -40 to 85 C |
 | `make trim CORNER=ff` | trim range, coverage and step figures at 27 C and 1.8 V |
-| `make faultscan` | fault coverage of the self-test, and the node ranking in `build/faultscan/` |
-| `make bist CORNER=sf SEEDS=30` | self-test flag on the fault-free circuit over mismatch seeds and temperature |
+| `make faultscan` | fault coverage of the self-test over both phases, its report and node ranking in `build/faultscan/` and the per-fault table beside the run |
+| `make bist CORNER=sf SEEDS=30` | self-test flag on the fault-free circuit in both phases over mismatch seeds and temperature |
 | `make drift CORNER=ss TEMP=85 VDD=1.62` | drift from the 27 C, 1.8 V trim |
 | `make layout`, `make extract`, `make datasheet` | not built yet |
 
