@@ -73,10 +73,12 @@ def plan(cells):
     if missing:
         raise BenchError(f"no steering switch {missing[0]} in the DAC")
 
+    # parallel copies of one unit share every net, so one copy carries the set's faults
+    kept, _ = faults.parallel_representatives(devices)
     groups = {
-        "core": faults.fault_list(devices, "core", lambda path: path.startswith(core + ".") or path in steering),
-        "vtoi": faults.fault_list(devices, "vtoi", lambda path: path.startswith(vtoi + ".")),
-        "dac": faults.fault_list(devices, "dac", lambda path: path.startswith(dac + ".") and path not in steering),
+        "core": faults.fault_list(kept, "core", lambda path: path.startswith(core + ".") or path in steering),
+        "vtoi": faults.fault_list(kept, "vtoi", lambda path: path.startswith(vtoi + ".")),
+        "dac": faults.fault_list(kept, "dac", lambda path: path.startswith(dac + ".") and path not in steering),
     }
     for name, found in groups.items():
         if not found:

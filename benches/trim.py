@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import sys
 from pathlib import Path
 
@@ -17,27 +16,31 @@ RAMP_HOLD = 0.3
 def dac_sweep_deck(setup, seed=None):
     lines = [f"thevix dac sweep seed {seed}", setup.includes(TRIM_TEMP, TRIM_VDD, seed, ())]
     lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference() + deck.pin("en", "en", "{vdd}"))
-    lines.append(deck.code_pins(0))
+
+    # code bits decoded from one swept source, so each code starts from the last one's solution
+    lines.append("vcode code 0 0")
+    for bit in range(6):
+        level = f"floor((v(code) + 0.5) / {2 ** bit}) - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)})"
+        lines.append(f"bcode{bit} code{bit}_drive 0 v = {{vdd}} * ({level})")
+        lines.append(f"rcode{bit} code{bit}_drive code{bit} {deck.SOURCE_OHMS}")
     for bit in range(6):
         lines.append(f"xbuf{bit} code{bit} vss vss vdd vdd d{bit} sky130_fd_sc_hd__buf_2")
+
     lines.append("xvtoi vdd vss vref en pd pc pb vth thevix_vtoi")
     lines.append("xdac vdd vss en pd pc d0 d1 d2 d3 d4 d5 sa_n sb_n rampa rampb thevix_dac")
     lines.append("vsteer_a sa_n 0 0\nvsteer_b sb_n 0 {vdd}")
     lines.append(f"vramp_a rampa 0 {RAMP_HOLD}\nvramp_b rampb 0 {RAMP_HOLD}")
-    lines.append(".control\nset num_threads=1")
-    for code in range(64):
-        for bit in range(6):
-            level = TRIM_VDD if (code >> bit) & 1 else 0.0
-            lines.append(f"alter vcode{bit} dc = {level}")
-        lines.append("op")
-        lines.append(f'echo "ichg_{code:02d} = $&i(vramp_a)"')
-    lines.append(".endc\n.end\n")
+    lines.append(".control\nset num_threads=1\ndc vcode 0 63 1\nwrdata ichg.txt i(vramp_a)\n.endc\n.end\n")
     return "\n".join(lines)
 
 
 def dac_currents(setup, folder, seed=None):
-    text = spice.run(dac_sweep_deck(setup, seed), folder, "dac")
-    currents = [spice.figure(text, f"ichg_{code:02d}") for code in range(64)]
+    (Path(folder) / "ichg.txt").unlink(missing_ok=True)
+    spice.run(dac_sweep_deck(setup, seed), folder, "dac")
+    codes, (currents,) = spice.read_wrdata(Path(folder) / "ichg.txt", 1)
+    if len(codes) != 64 or any(abs(value - code) > 1e-6 for code, value in enumerate(codes)):
+        raise spice.SimulationError(f"the DAC sweep in {folder} did not step through codes 0 to 63")
+    currents = [float(value) for value in currents]
     if min(currents) <= 0:
         raise spice.SimulationError("the DAC sources no current into the ramp at some code")
     return currents
@@ -73,13 +76,14 @@ def main():
     cli.emit("max_step_pct", max(nominal))
 
     # the same steps with mismatch, worst over fixed seeds
-    worst_low, worst_high = math.inf, -math.inf
+    sampled = []
     for seed in MISMATCH_SEEDS:
-        sampled = trim.steps_pct(dac_currents(setup, folder / f"dac_seed{seed:02d}", seed), slope)
-        worst_low = min(worst_low, min(sampled))
-        worst_high = max(worst_high, max(sampled))
-    cli.emit("min_step_mismatch_pct", worst_low)
-    cli.emit("max_step_mismatch_pct", worst_high)
+        sampled += trim.steps_pct(dac_currents(setup, folder / f"dac_seed{seed:02d}", seed), slope)
+    cli.emit("min_step_mismatch_pct", min(sampled))
+    cli.emit("max_step_mismatch_pct", max(sampled))
+
+    # the search keeps the nearer of the two codes about the target
+    cli.emit("trimmed_error_bound_pct", trim.error_bound_pct(sampled))
     return 0
 
 

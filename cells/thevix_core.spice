@@ -3,8 +3,8 @@
 
 * ramp capacitors, 1.01 pF each, bottom plate on VSS
 * sized so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
-xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=22.37 l=22.37
-xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=22.37 l=22.37
+xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
+xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
 
 * comparators
 xcmp_a VDD VSS EN RAMPA VTH PB cmpa thevix_comparator

@@ -350,3 +350,187 @@ outputs fall and FLAG read a pass (``benches/failsafe.sp`` with the first cut's 
 node is above VL and below VH, each held against a 700 kohm pull-down by its PB-fed source, and
 FLAG is asserted unless both pass. With PB lost the pass signals fall and FLAG rises
 (``flag_lost_bias = 1`` at tt). The project's row ``checker_failsafe`` holds this at every corner.
+
+DAC groups of unit instances
+----------------------------
+
+The group offset found under Trim step at ss_cold is written into the kit's pfet_01v8 subcircuit.
+Its threshold shift is the corner's value times (0.028 · 7/w + 0.972), where w is the instance's
+total width in um, and times two factors that stay within 1% of one for these devices. A 0.42 um
+single finger takes 1.44 times the corner's value and a device of 210 such fingers 0.97 times. The
+corner's value is 10 mV at ss and ff and 37 mV at sf and fs, so a unit and a 210-finger device part
+by about 4.8 mV at ss and ff and by 17.6 mV at sf and fs.
+
+Each switched group is now 2^k instances of the unit (pfet_01v8 w=0.42 l=8, one finger). Each
+fixed part is one unit-wide device copied n_out or n_ref times by ``m=``, with ``mult=`` set to the
+same count because the kit divides the mismatch draw by the square root of mult. Every device of
+the DAC then takes the unit's corner shift, and a fixed part keeps the mismatch of one device of its
+whole area, as before. The netlist is typed out by ``cells/thevix_dac.py``, and
+``tests/test_dac_netlist.py`` checks the file against the script. ngspice keeps ``m=`` on the kit
+device in both its default and its HSPICE-compatible mode (a one-device deck at fs gives exactly
+210 times the unit's current), and a dropped ``m=`` would take the fixed parts to one unit each,
+which no trim row could pass.
+
+Current steps of the DAC alone, from a scratch copy of the trim bench's sweep deck with each DAC
+(27 C, 1.8 V, resistors high at ss and low at ff, typical otherwise), before the d ln f / d ln I
+factor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Groups and fixed parts scaled by nf (before)
+     - Groups of unit instances, fixed parts w=88.2 nf=210
+     - Groups of unit instances, fixed parts of unit copies (now)
+   * - tt
+     - 0.828 to 0.844%
+     - 0.828 to 0.844%
+     - 0.828 to 0.844%
+   * - ss
+     - 0.787 to 1.004%
+     - 0.790 to 0.807%
+     - 0.828 to 0.844%
+   * - ff
+     - 0.640 to 0.894%
+     - 0.869 to 0.891%
+     - 0.828 to 0.844%
+   * - sf
+     - 0.673 to 1.492%
+     - 0.688 to 0.708%
+     - 0.828 to 0.844%
+   * - fs
+     - 0.134 to 1.033%
+     - 0.979 to 1.022%
+     - 0.827 to 0.844%
+
+With the groups alone made of units, the fixed parts' current per unit moves against the groups'
+at each corner, which widens every step at fs and ff and narrows it at sf and ss. The copies by
+``m=`` remove that and add no device to the simulation.
+
+The new fixed parts moved the code-63 current at ss by +0.10% and the code-0 current at ff by
++0.12%, and ``signoff sim`` with w = l = 22.395 um gave ``trim_coverage`` 6.22% at ss_cold and
+5.90% at ff_hot. The ramp capacitors are now w = l = 22.41 um (1.018 pF nominal, 0.36% above the
+22.37 um of before), which evens the two ends. Figures from
+``signoff sim signoff/thevix.toml trim --corner X``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Steps between adjacent codes
+     - 0.805 to 0.821%
+     - 0.805 to 0.822%
+     - 0.804 to 0.819%
+   * - Steps 0 to 1 and 62 to 63
+     -
+     -
+     - 0.819% and 0.819%
+   * - Range below and above mid-code
+     - 22.85% and 28.40%
+     - 22.86% and 28.40%
+     - 22.81% and 28.33%
+   * - Reach past 8 MHz
+     - 24.43%
+     - 6.09% (code 63, 8.487 MHz)
+     - 6.02% (code 0, 7.518 MHz)
+   * - Trimmed code and frequency
+     - 35, 8.028 MHz
+     - 56, 8.019 MHz
+     - 8, 8.026 MHz
+   * - Steps with mismatch, 10 seeds
+     - 0.483 to 1.182%
+     - 0.492 to 1.170%
+     - 0.479 to 1.185%
+   * - Trimmed error bound from the worst step
+     - 0.589%
+     - 0.583%
+     - 0.591%
+
+At ff_hot the end steps were the largest before, 0.867% at 0 to 1. The steps at ff_hot are from the
+bench's nominal sweep (``ichg.txt`` in the run's ``trim/dac`` folder) with its d ln f / d ln I of
+0.971. The first edge stays where it was: ``signoff sim signoff/thevix.toml startup --corner X``
+gives 0.512 us at ss_cold and 0.536 us at ff_hot (0.539 us before).
+
+The crossings ran once with the final DAC (``make trim CORNER=sf`` and ``make trim CORNER=fs``,
+27 C, 1.8 V, typical resistors and capacitors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf
+     - fs
+   * - Steps between adjacent codes
+     - 0.808 to 0.824%
+     - 0.794 to 0.810%
+   * - Range below and above mid-code
+     - 22.92% and 28.53%
+     - 22.60% and 27.91%
+   * - Reach past 8 MHz
+     - 24.85%
+     - 24.59%
+   * - Trimmed code and frequency
+     - 35, 7.991 MHz
+     - 35, 7.980 MHz
+   * - Steps with mismatch, 10 seeds
+     - 0.483 to 1.499%
+     - 0.479 to 1.464%
+   * - Trimmed error bound
+     - 0.746%
+     - 0.729%
+
+Both crossings meet every trim row except the project's own ``trim_step_mismatch``, which every
+corner misses (next section). With the old DAC, ``make trim CORNER=fs`` gave a smallest step of
+-0.27% with mismatch, and it is now 0.479%.
+
+The 57 further group instances cost CPU. One oscillator run at tt, code 32 (benches/osc.py's deck
+with each DAC, five runs each, alternated, shortest taken) took 18.1 s of ngspice CPU before and
+21.9 s now. The DAC sweep of the trim bench now decodes the code bits from one swept source in a
+``.dc`` analysis, where it ran 64 separate operating points before, so each code starts from the
+solution of the one below. A sweep at tt then takes 3.6 s of CPU instead of 13.7 s, and its steps
+agree with the old method within 0.0003 of a percentage point. ``make trim CORNER=tt``, run side by
+side with the old bench on the old DAC, took 243 s of CPU against 274 s. The machine was shared
+with other runs (load average 5 to 11), which moved single CPU times by up to 50%.
+
+DAC steps with mismatch, attempts 2 and 3
+-----------------------------------------
+
+A step moves units from the reference side to the output side, and its error in units is the
+mismatch of the units that it moves. The 31 to 32 carry moves 63 units, so its error is
+sqrt(63) = 7.9 unit sigmas, while the end steps move one.
+
+Attempt 2 is the unit-instance DAC of the previous section, in which every unit of a group draws
+its own mismatch. ``signoff sim signoff/thevix.toml trim --corner X`` gives largest steps of 1.182%
+at tt, 1.170% at ss_cold and 1.185% at ff_hot, against 1.363%, 1.517% and 1.188% before. The
+spread itself is unchanged, since 2^k unit draws add up to the sigma of one device of 2^k units,
+and only the draws differ. A scratch sweep of the DAC alone over seeds 1 to 10 at tt (27 C, 1.8 V,
+current steps) gives 0.50 to 1.53%. Over its 630 steps the unit sigma is 0.0425 of a step when
+each step's variance is counted as the number of units that it moves, and the ten 31 to 32 carries
+have an rms error of 0.346 of a step against sqrt(63) · 0.0425 = 0.337.
+
+Attempt 3 is a larger unit at the same W/L in the same scratch sweep: four times the area (w=0.84,
+l=16) and sixteen times (w=1.68, two l=16 devices in series). The unit sigma falls to 0.0220 and
+0.0113 of a step, 0.52 and 0.27 of the present one against the 0.50 and 0.25 that the area predicts,
+and the largest current steps are 1.189% and 0.924%. The four-times unit takes the present draws
+scaled by about one half, so the draws can be scaled further. With tt's d ln f / d ln I of 0.973 the
+largest frequency step of the ten seeds reaches 0.9% at 52 times the present unit area (56 from the
+four-times draws). The sixteen-times unit came to 0.90% in frequency only because its 31 to 32
+carries drew small errors (rms 0.049 of a step against 0.090 from its sigma).
+
+The larger unit loads PD. The admittance of PD at 100 kHz (1 A of AC current into PD in the sweep
+deck at code 32, tt) gives 6.5 pF and 92 uS for the
+present unit, a time constant of 71 ns, and 100 pF with the same 92 uS for the sixteen-times unit,
+1.08 us. The enable case of ``benches/startup.py`` at tt with the scratch DAC gives a first edge at
+0.487 us for the present unit and 1.745 us for the sixteen-times unit, against the 2 us of
+``first_edge``. At 52 times the area PD carries about 340 pF with a time constant near 3.7 us, so
+the first edge cannot come within 2 us. A segmented DAC with unary upper bits, the next attempt
+named under attempt 1, is not open, because the specification names a binary-weighted DAC.
+
+The row is out of reach by area and stays open in ``signoff/pending``. The trim bench prints
+``trimmed_error_bound_pct`` beside the mismatch steps: the largest trimmed-frequency error that the
+worst step leaves when the search keeps the nearer of two codes, (sqrt(1 + s/100) - 1) x 100 for a
+step of s%, about half the step. It is 0.589% at tt, 0.583% at ss_cold and 0.591% at ff_hot, inside
+the 1% of ``trimmed_frequency``.

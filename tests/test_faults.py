@@ -285,3 +285,18 @@ def test_margin_counts_a_fault_once_in_either_phase():
     assert faults.with_margin([second, first], FOUR, "tnode", 0.25, 0.34, 0.025, "flag", 1.8) == 2
     assert faults.with_margin([first, second], FOUR, "tnode", 0.25, 0.34, 0.005, "flag", 1.8) == 3
     assert faults.with_margin([first, second], FOUR, "tnode", 0.25, 0.34, 0.055, "flag", 1.8) == 1
+
+
+def test_parallel_units_stand_as_one():
+    units = devices("netlist_parallel_units.spice", "units")
+    kept, counts = faults.parallel_representatives(units)
+    assert [device.path for device in kept] == ["xu0", "xlong", "xother"]
+    assert counts == {"xu0": 3, "xlong": 1, "xother": 1}
+    assert len(faults.fault_list(kept)) == 18
+
+
+def test_parallel_units_in_either_order():
+    units = list(reversed(devices("netlist_parallel_units.spice", "units")))
+    kept, counts = faults.parallel_representatives(units)
+    assert [device.path for device in kept] == ["xother", "xlong", "xu2"]
+    assert counts["xu2"] == 3 and sum(counts.values()) == 5

@@ -50,3 +50,24 @@ def test_bad_inputs_fail():
         trim.range_down_pct(float("nan"), 8.0)
     with pytest.raises(TrimError):
         trim.slope(4.0, 8.0, 2.0, 2.0)
+
+
+def test_error_bound_is_half_the_largest_step():
+    # a 1.5% step leaves at most 0.747% either side of its geometric middle
+    assert trim.error_bound_pct([0.8, 1.5, 0.6]) == pytest.approx(100 * (math.sqrt(1.015) - 1), rel=1e-9)
+    assert trim.error_bound_pct([0.8, 1.5, 0.6]) == pytest.approx(0.7472, abs=1e-4)
+    assert trim.error_bound_pct([1.5, 0.8]) == trim.error_bound_pct([0.8, 1.5])
+
+
+def test_error_bound_takes_the_largest_of_mixed_signs():
+    assert trim.error_bound_pct([-0.3, 0.9]) == pytest.approx(trim.error_bound_pct([0.9]))
+    assert trim.error_bound_pct([0.9, -0.3]) == pytest.approx(0.4490, abs=1e-4)
+
+
+def test_error_bound_bad_inputs_fail():
+    with pytest.raises(TrimError):
+        trim.error_bound_pct([])
+    with pytest.raises(TrimError):
+        trim.error_bound_pct([0.8, float("nan")])
+    with pytest.raises(TrimError):
+        trim.error_bound_pct([-0.1, 0.0])

@@ -73,6 +73,24 @@ def fault_list(devices, group="", where=None):
     return faults
 
 
+def parallel_representatives(devices):
+    """The first of each set of devices alike in kind, model, nets and sizes, and how many each stands for.
+
+    Such devices sit in parallel on the same nets, so a short or open of any one of them is the same
+    circuit, and one of them carries the set's faults.
+    """
+    first = {}
+    counts = {}
+    for device in devices:
+        key = (device.kind, device.model, tuple(device.nodes), device.value,
+               tuple(sorted((name, str(value)) for name, value in device.params.items())))
+        if key not in first:
+            first[key] = device
+            counts[device.path] = 0
+        counts[first[key].path] += 1
+    return list(first.values()), counts
+
+
 def element_name(index):
     return f"rfault{index}"
 

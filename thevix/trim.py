@@ -42,3 +42,17 @@ def steps_pct(currents, slope_value):
         raise TrimError(f"expected 64 currents, got {len(currents)}")
     _positive(currents, "currents")
     return [100.0 * ((currents[code + 1] / currents[code]) ** slope_value - 1.0) for code in range(63)]
+
+
+def error_bound_pct(steps):
+    """Largest trimmed-frequency error that the largest step leaves when the nearer of two codes is kept."""
+    steps = list(steps)
+    if not steps:
+        raise TrimError("no steps")
+    if any(not math.isfinite(step) for step in steps):
+        raise TrimError("steps must be finite")
+    largest = max(steps)
+    if largest <= 0:
+        raise TrimError("no step rises, so no code brackets the target")
+    # worst with the target at the geometric middle of the step
+    return 100.0 * (math.sqrt(1.0 + largest / 100.0) - 1.0)
