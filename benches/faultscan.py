@@ -110,7 +110,7 @@ def stimulus(phase):
 def session_deck(setup, circuit, control, title, phase):
     # KLU solves these operating points about 30% faster than the default solver, with the same results
     lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus(phase).rstrip(),
-             *circuit.lines(), ".control", "set num_threads=1", "option klu", *control, ".endc", ".end"]
+             *circuit.lines(), ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,10 +1,10 @@
 * ramp core: ramp capacitors, comparators, latch and switches
 .subckt thevix_core VDD VSS EN TEST PHASE PB VTH RAMPA RAMPB SA_N SB_N CLK TNODE
 
-* ramp capacitors, 1.01 pF each, bottom plate on VSS
+* ramp capacitors, about 1.0 pF each, bottom plate on VSS
 * sized so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
-xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
-xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=22.41 l=22.41
+xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
 * comparators
 xcmp_a VDD VSS EN RAMPA VTH PB cmpa thevix_comparator
