@@ -39,6 +39,9 @@ cflag flag vss 10f
 * a comparator tail's gate-source short, which takes PB to VDD
 rlost pb vdd 1e12
 
+* EN held low, the tester's read that the checker can raise FLAG
+ren_off en vss 1e12
+
 * half supply for the flag level, outside the measured supply
 emid mid 0 vdd 0 0.5
 
@@ -61,5 +64,12 @@ let flag_lost_bias = flag_lost gt mid_lost
 let pb_lost_v = pb_lost
 echo "flag_lost_bias = $&flag_lost_bias"
 echo "pb_lost_v = $&pb_lost_v"
+alter rlost = 1e12
+alter ren_off = 1
+tran 10n 10u
+meas tran flag_off find v(flag) at=10u
+meas tran mid_off find v(mid) at=10u
+let flag_enable_low = flag_off gt mid_off
+echo "flag_enable_low = $&flag_enable_low"
 .endc
 .end

@@ -108,7 +108,6 @@ def stimulus(phase):
 
 
 def session_deck(setup, circuit, control, title, phase):
-    # KLU solves these operating points about 30% faster than the default solver, with the same results
     lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus(phase).rstrip(),
              *circuit.lines(), ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -140,23 +139,36 @@ def run_sessions(folder, texts):
 
 
 def same_references(solved, probes, strict):
+    """Nodes outside strict whose fault-free level differs between the solutions as drawn."""
+    moved = {}
     for reference in solved[1:]:
-        faults.check_references([solved[0], reference], probes, strict=strict)
+        for node, first, other in faults.check_references([solved[0], reference], probes, strict=strict):
+            moved.setdefault(node, (first, other))
+    return moved
 
 
-def scan_phase(setup, circuit, folder, phase, chosen, probes, strict):
+def sessions(setup, devices, chunks, name, title, phase, control):
+    """Decks of one session a chunk, each holding its own chunk's fault elements and no others."""
+    texts = {}
+    for index, chunk in enumerate(chunks):
+        circuit = faults.insert(devices, chunk)
+        texts[f"{name}{index}"] = session_deck(setup, circuit, control(chunk, circuit), f"{title} {index}", phase)
+    return texts
+
+
+def scan_phase(setup, devices, folder, phase, chosen, probes, strict):
     """Outcomes of the chosen faults in one test phase, and the fault-free solution of that phase."""
-    # sessions alter their own share of one netlist that holds every fault element
+    # an idle fault element leaves the circuit as drawn, and each one adds a node, so a session
+    # carries only the elements of its own faults
     chunks = [chunk for chunk in (chosen[index::SESSIONS] for index in range(SESSIONS)) if chunk]
-    texts = {f"phase{phase}_op{index}": session_deck(setup, circuit, faults.control(chunk, circuit, probes),
-                                                     f"fault scan of {TOP}, phase {phase}, session {index}", phase)
-             for index, chunk in enumerate(chunks)}
+    texts = sessions(setup, devices, chunks, f"phase{phase}_op", f"fault scan of {TOP}, phase {phase}, session",
+                     phase, lambda chunk, circuit: faults.control(chunk, circuit, probes))
     solved, outcomes = [], {}
     for chunk, log in zip(chunks, run_sessions(folder, texts)):
         references, found = faults.read_session(log, chunk, probes)
         solved += references
         outcomes.update(zip(chunk, found))
-    same_references(solved, probes, strict)
+    moved = same_references(solved, probes, strict)
     reference = solved[0].values
     if reference[FLAG] > setup.vdd / 2:
         raise BenchError(f"FLAG is high ({reference[FLAG]:.3g} V) in phase {phase} on the circuit as drawn")
@@ -168,35 +180,35 @@ def scan_phase(setup, circuit, folder, phase, chosen, probes, strict):
         outcomes[fault] = dataclasses.replace(outcomes[fault], failed=f"operating point failed, and the "
                                               f"{RETRY_LIMIT} transients of this phase were spent")
     chunks = [chunk for chunk in (retry[index::WORKERS] for index in range(WORKERS)) if chunk]
-    texts = {f"phase{phase}_transient{index}": session_deck(
-                 setup, circuit, faults.transient_control(chunk, circuit, probes, FLAG, SETTLE, FLAG_WINDOW),
-                 f"fault scan of {TOP}, phase {phase}, power-up transients {index}", phase)
-             for index, chunk in enumerate(chunks)}
+    texts = sessions(setup, devices, chunks, f"phase{phase}_transient",
+                     f"fault scan of {TOP}, phase {phase}, power-up transients", phase,
+                     lambda chunk, circuit: faults.transient_control(chunk, circuit, probes, FLAG, SETTLE,
+                                                                     FLAG_WINDOW))
     for chunk, log in zip(chunks, run_sessions(folder, texts)):
         references, found = faults.read_session(log, chunk, probes, transient=True)
         if any(solution.reading(setup.vdd) != "steadily low" for solution in references):
             raise BenchError(f"FLAG does not read steadily low in phase {phase} on the circuit as drawn after a "
                              f"power-up transient")
         outcomes.update(zip(chunk, found))
-    return reference, outcomes, len(retry)
+    return reference, outcomes, len(retry), moved
 
 
 def scan(setup, cells):
     devices, groups, candidates, taps, probes, watched = plan(cells)
     every = [fault for found in groups.values() for fault in found]
-    circuit = faults.insert(devices, every)
     folder = setup.folder / "faultscan"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # the second phase reads only the core faults that the first one missed
-    references, phases, retried = [], [], 0
+    references, phases, retried, unsettled = [], [], 0, {}
     remaining = every
     for phase in PHASES:
-        reference, outcomes, count = scan_phase(setup, circuit, folder, phase, remaining, probes,
+        reference, outcomes, count, moved = scan_phase(setup, devices, folder, phase, remaining, probes,
                                                 [FLAG, watched, *taps])
         references.append(reference)
         phases.append(outcomes)
         retried += count
+        unsettled.update({(phase, node): levels for node, levels in moved.items()})
         remaining = [fault for fault in remaining if not outcomes[fault].flagged(FLAG, setup.vdd)
                      and fault.group in BOTH_PHASES]
     merged = {}
@@ -207,10 +219,11 @@ def scan(setup, cells):
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return references, groups, merged, phases, candidates, taps, watched, cpu, retried
+    return references, groups, merged, phases, candidates, taps, watched, cpu, retried, unsettled
 
 
-def report(setup, label, path, references, groups, outcomes, phases, candidates, taps, watched, cpu, retried):
+def report(setup, label, path, references, groups, outcomes, phases, candidates, taps, watched, cpu, retried,
+           unsettled):
     vdd = setup.vdd
     reference = references[0]
     results = {name: faults.coverage([outcomes[fault] for fault in found], FLAG, vdd)
@@ -254,7 +267,12 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
     lines += ["", f"Core faults whose operating point failed, run as power-up transients and read by FLAG over the "
               f"last {1e6 * FLAG_WINDOW:g} us of {1e6 * SETTLE:g} us: {retried}"]
     lines += [f"  {outcome.fault.name}: {outcome.reading(vdd)}" for outcome in decided]
-    lines += [f"Faults whose solution failed, counted as undetected: {len(failed)}"]
+    lines += ["", "Nodes outside the checker's reach whose fault-free level differs between the sessions' "
+              "solutions by more than 0.1 V (the ranking uses the first): "
+              f"{len(unsettled)}"]
+    lines += [f"  phase {phase} {node}: {first:.4f} and {other:.4f} V"
+              for (phase, node), (first, other) in sorted(unsettled.items())]
+    lines += ["", f"Faults whose solution failed, counted as undetected: {len(failed)}"]
     lines += [f"  {outcome.fault.group} {outcome.fault.name}: {outcome.failed}" for outcome in failed]
 
     path.parent.mkdir(parents=True, exist_ok=True)

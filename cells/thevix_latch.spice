@@ -107,8 +107,8 @@ xcbn_p cmpb_n CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xcbn_n cmpb_n CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * test load, the string's own segment so the node tracks VREF
-* 36 segments put the node near 0.30 V, where corners, temperature and mismatch spread it evenly inside
-* the checker's window
+* 57 segments with the two feeds of a phase put the node near 0.30 V, where corners, temperature and
+* mismatch spread it evenly inside the checker's window
 xload00 TNODE load01 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload01 load01 load02 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload02 load02 load03 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -144,15 +144,37 @@ xload31 load31 load32 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload32 load32 load33 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload33 load33 load34 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xload34 load34 load35 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload35 load35 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload35 load35 load36 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload36 load36 load37 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload37 load37 load38 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload38 load38 load39 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload39 load39 load40 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload40 load40 load41 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload41 load41 load42 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload42 load42 load43 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload43 load43 load44 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload44 load44 load45 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload45 load45 load46 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload46 load46 load47 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload47 load47 load48 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload48 load48 load49 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload49 load49 load50 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload50 load50 load51 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload51 load51 load52 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload52 load52 load53 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload53 load53 load54 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload54 load54 load55 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload55 load55 load56 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload56 load56 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 
-* outputs that are low when fault-free in each phase, fed weakly into the test node
-xfeed_rc CLK feed_c VSS sky130_fd_pr__res_high_po w=0.35 l=268
-xfeed_re cmpb_n feed_e VSS sky130_fd_pr__res_high_po w=0.35 l=268
+* outputs that are low when fault-free in each phase, fed into the test node through about 200 kohm
+* each, so that a lost feed lifts the node about 0.1 V, past the spread of the fault-free node
+xfeed_rc CLK feed_c VSS sky130_fd_pr__res_high_po w=0.35 l=134
+xfeed_re cmpb_n feed_e VSS sky130_fd_pr__res_high_po w=0.35 l=134
 xfeed_sc feed_c testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfeed_se feed_e testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfeed_rd clk_n feed_d VSS sky130_fd_pr__res_high_po w=0.35 l=268
-xfeed_rf sn feed_f VSS sky130_fd_pr__res_high_po w=0.35 l=268
+xfeed_rd clk_n feed_d VSS sky130_fd_pr__res_high_po w=0.35 l=134
+xfeed_rf sn feed_f VSS sky130_fd_pr__res_high_po w=0.35 l=134
 xfeed_sd feed_d testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfeed_sf feed_f testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

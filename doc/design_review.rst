@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it at the worst corner
 and by recomputing its budgets. Each finding below held for the plan and was fixed there. The
 last column names the bench or run that covers it. A second reading of the plan added four cases,
-listed after the first twelve, and a reading of the first cut's netlists added seven more.
+listed after the first twelve, a reading of the first cut's netlists added seven more, and a
+reading of the two-phase test state eight more.
 
 First review
 ------------
@@ -209,6 +210,79 @@ faults that CI does not run.
        points are retried by count, at most 24 power-up transients a phase.
      - CI wall time and CPU time printed by ``.ci/run``
 
+Fourth review
+-------------
+
+A reading of the two-phase test state, its count and the checker, with three short runs where
+reading could not settle a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With KLU in the scan's sessions, the fault-free operating point fails in the
+       HSPICE-compatible mode, and about half of the faulty ones with it, so the scan gives no
+       count.
+     - serious
+     - KLU removed from the sessions. A session whose fault-free solution fails ends the scan with
+       an error.
+     - ``faultscan`` bench at every corner
+   * - 25
+     - Moving the window to the fault-free spread of the 36-segment load left 14 lost-feed faults
+       at 0.346 to 0.348 V, inside the spread, so they flag in some parts only.
+     - serious
+     - Feeds of about 200 kohm and a 57-segment load, so that a lost feed lifts the node about
+       0.1 V. The count below is on this list.
+     - ``faultscan`` bench (``margin_coverage_pct``), ``bist`` bench
+   * - 26
+     - With one test-load segment open the test state is not static. Comparator a and its sink
+       hold the node at the threshold and CMPA swings from rail to rail.
+     - minor
+     - None needed. The node stays far above the upper tap and FLAG stays high, so the detection
+       holds. The note on the scan at ss_cold says so.
+     - ``faultscan`` bench, power-up transients read by FLAG
+   * - 27
+     - With CHK_EN low, its pin open or its inverter failed, FLAG is held low and reads as a pass.
+     - serious
+     - The procedure reads FLAG first with EN low, where the converter parks PB at VDD and a live
+       checker must flag.
+     - ``failsafe`` bench, the project's row ``checker_alive``
+   * - 28
+     - The procedure gave no wait before FLAG is read.
+     - moderate
+     - The procedure reads FLAG 3 us after test entry and after each change of TRIM_IN0, as
+       ``bist`` does.
+     - ``bist`` bench
+   * - 29
+     - With EN, TEST and CHK_EN low the macro draws 43 uA, about 18 uA of it through the logic
+       test loads.
+     - moderate
+     - Not fixed. The specification sets no current with EN low, and the supply row at code 63
+       is met. Switching the loads with TEST would add 16 devices to the fault list.
+     - ``supply`` bench (enabled only)
+   * - 30
+     - At a change of TRIM_IN0, ``testb_n`` leads ``testa`` by one gate, so VDD reaches the test
+       node briefly through ``xpull_a`` and ``xtest_sw``.
+     - minor
+     - None needed. The glitch ends within a gate delay, and FLAG is read 3 us later.
+     - ``bist`` bench
+   * - 31
+     - A bias fault that leaves PB with less than about 1.3 uA puts the checker's pass signals
+       near mid-rail, so FLAG is undefined.
+     - minor
+     - None. Such a fault is counted as detected only when FLAG reads steadily high.
+     - ``faultscan`` bench
+
+The review also found no fault counted from a node that the checker does not read, no positive
+loop through the loaded ramp, and the phase decode, masking, pull-ups, feeds and sinks as the
+table below gives them.
+
 Self-test state and its count
 -----------------------------
 
@@ -236,12 +310,12 @@ phase with the same window.
    * - comparator b
      - high, its complement fed to the node
      - low, masked from the latch, sinks the node through 50 kohm if it rises
-   * - feeds into the node (400 kohm)
+   * - feeds into the node (200 kohm)
      - CLK, comparator b's complement
      - clk_n, sn
    * - test node
-     - 0.305 V at tt
-     - 0.307 V at tt
+     - 0.299 V at tt
+     - 0.303 V at tt
 
 Each logic node carries about 1 Mohm to the line (PHASE, its complement, or VDD for the two
 discharge gates) that sits at the node's other level in both phases, so a node left on a 10 Mohm
@@ -251,7 +325,7 @@ the ramp and oscillate. A feed from that comparator's own output was tried first
 loop through the ramp that held the node at 0.55 V on a fault-free power-up, so it became a sink.
 
 The count is the scan of every core fault in phase a, then of the faults that phase a missed in
-phase b, with the watched node read against the checker's taps (0.2525 and 0.3407 V at tt). The
+phase b, with the watched node read against the checker's taps (0.2541 and 0.3640 V at tt). The
 per-fault table, with the node and FLAG in each phase, is written by the bench to
 ``build/signoff/.../faultscan/faults.txt``. By block, at tt, 27 C and 1.8 V:
 
@@ -270,14 +344,14 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 22
      - 10
      - 32
-     - 31
+     - 29
      - 10
    * - comparator b
      - 60
-     - 18
+     - 17
      - 15
-     - 33
      - 32
+     - 29
      - 10
    * - ramp capacitors
      - 4
@@ -302,24 +376,24 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 14
    * - latch and reset
      - 168
-     - 40
+     - 39
      - 42
-     - 82
-     - 82
+     - 81
+     - 81
      - 28
    * - switch and discharge drive
      - 84
-     - 28
+     - 29
      - 20
-     - 48
-     - 48
+     - 49
+     - 49
      - 14
    * - clock buffer
      - 24
-     - 6
-     - 7
-     - 13
-     - 13
+     - 12
+     - 5
+     - 17
+     - 17
      - 4
    * - test switches and pulls
      - 24
@@ -333,28 +407,28 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 29
      - 18
      - 47
-     - 33
+     - 47
      - 10
    * - logic test loads
      - 32
-     - 13
-     - 3
+     - 14
+     - 2
      - 16
      - 15
      - 0
    * - test load segments
-     - 74
-     - 37
+     - 114
+     - 57
      - 0
-     - 37
-     - 37
+     - 57
+     - 57
      - 0
    * - total
-     - 698
-     - 246
-     - 148
-     - 394 (56.4%)
-     - 377 (54.0%)
+     - 738
+     - 272
+     - 145
+     - 417 (56.5%)
+     - 410 (55.6%)
      - 98
 
 The same scan gives 56.9% at ss_cold and 57.0% at ff_hot. The ceiling is set by the 98 gate and

@@ -332,7 +332,11 @@ no operating point. At tt Newton's method still found the unstable equilibrium, 
 not, and the transients of 2.5 and 5 us then ran for 20 min. In each phase the comparator that
 watches the loaded ramp is now masked from the latch by one series nmos and one parallel pmos
 (``xqb_nm`` and ``xqb_pm`` in phase a, ``xq_nm`` and ``xq_pm`` in phase b), so such a fault
-leaves the ramp high and the state static.
+leaves the latch where the test state put it. The loaded ramp can still ring: with one test-load
+segment open in phase a, a 4 us transient at tt (phase a scan deck, ``tran 1n 4u uic``, without
+KLU) shows comparator a and its 50 kohm sink holding the node at the threshold, CMPA swinging
+from rail to rail and the node between 0.437 and 0.465 V, while the latch stays reset and FLAG
+stays at 1.8 V, because the node never comes within 73 mV of the upper tap.
 
 A core fault whose operating point still fails is run as a power-up transient of 4 us, all nodes
 from zero, and decided as a tester reads FLAG over the last microsecond: steadily high is
@@ -449,6 +453,13 @@ The new fixed parts moved the code-63 current at ss by +0.10% and the code-0 cur
      - 0.583%
      - 0.591%
 
+These figures were taken with the latch of the first cut. The two-phase test state slowed code 32
+by about 0.5%, which took the reach past 8 MHz at ss_cold down to 5.35% (code 63, 8.428 MHz) and
+up to 6.35% at ff_hot (code 0, 7.492 MHz). The capacitors are now w = l = 22.35 um, and the same
+command gives 5.86% at ss_cold (8.469 MHz at code 63, trimmed code 56 at 8.005 MHz) and 5.88% at
+ff_hot (7.530 MHz at code 0, trimmed code 7 at 7.972 MHz). The steps are unchanged, 0.801 to
+0.817% at ss_cold and 0.800 to 0.816% at ff_hot, since they are ratios of the DAC's currents.
+
 At ff_hot the end steps were the largest before, 0.867% at 0 to 1. The steps at ff_hot are from the
 bench's nominal sweep (``ichg.txt`` in the run's ``trim/dac`` folder) with its d ln f / d ln I of
 0.971. The first edge stays where it was: ``signoff sim signoff/thevix.toml startup --corner X``
@@ -534,3 +545,39 @@ The row is out of reach by area and stays open in ``signoff/pending``. The trim 
 worst step leaves when the search keeps the nearer of two codes, (sqrt(1 + s/100) - 1) x 100 for a
 step of s%, about half the step. It is 0.589% at tt, 0.583% at ss_cold and 0.591% at ff_hot, inside
 the 1% of ``trimmed_frequency``.
+
+Test node against the fault-free spread
+---------------------------------------
+
+With the 37-segment load of attempt 5 and taps at 0.2525 and 0.3407 V, ``make bist CORNER=ff``
+flagged 8 of 90 fault-free runs at 85 C, with the node up to 0.350 V. The load went to 36 segments
+and the taps to 0.259 and 0.371 of VREF (0.2541 and 0.3640 V at tt), and the 270 runs of
+``signoff sim signoff/thevix.toml bist --corner X`` at the three corners then spread the node from
+0.268 to 0.344 V with no flag. The scan at tt fell to 379 of 696 (54.5%), because the 14 opens of a
+feed, its switch or comparator b's complement now put the node at 0.346 to 0.348 V, inside the
+fault-free spread. A lost 400 kohm feed lifted the node by only 47 mV.
+
+Attempt 6, in the circuit now: feeds of about 200 kohm and a 57-segment load, which keep the node at
+0.299 V in phase a and 0.303 V in phase b at tt, and lift it to about 0.41 V when a feed is lost.
+The 270 fault-free runs spread the node from 0.267 to 0.342 V with no flag, and the scan at tt gives
+417 of 738 (56.5%), 410 (55.6%) with the node at least 25 mV outside the window
+(``signoff sim signoff/thevix.toml faultscan --corner tt``). The 21 further segments add 21 opens,
+which are detected, and 21 shorts, which no DC level shows. The supply current at code 63 is
+124.5 uA and the first edge 0.489 us at tt.
+
+CPU time of the fault scan
+--------------------------
+
+``option klu`` in the scan's sessions solved a trial set of operating points about 30% faster, but
+with the kit's HSPICE-compatible mode the fault-free operating point of the whole scan deck fails
+with it, as do 144 to 159 of the 323 faults of each session, and the scan ends with an error
+(``signoff sim signoff/thevix.toml faultscan --corner tt``, 1292 s of CPU spent). The sessions use
+the default solver again.
+
+Every session held the fault elements of the whole list, 1284 of them at tt, and each open adds a
+node, so each session solved about 1000 nodes for 400 in the circuit. Each session now carries only
+the elements of its own faults. With the 36-segment state and all elements the scan at tt took
+2017 s of CPU, and 124 operating points failed, 74 of them in the converter. With attempt 6 and its
+own elements a session, the same command took 1358 s, and 4 operating points failed, all in the
+converter, whose coverage rose from 31.7 to 42.1% as its faults solved. The two runs differ also by
+the feeds and the 21 segments, which add 42 faults to the list.

@@ -142,13 +142,24 @@ def test_missing_value_fails_that_fault():
 
 def test_references_must_agree():
     first = Outcome(None, {"n": 0.35, "stack": 1.48})
-    faults.check_references([first, Outcome(None, {"n": 0.3505, "stack": 1.51})], ["n", "stack"], strict=["n"])
+    assert faults.check_references([first, Outcome(None, {"n": 0.3505, "stack": 1.51})], ["n", "stack"],
+                                   strict=["n"]) == []
     with pytest.raises(ScanError, match="v\\(n\\)"):
         faults.check_references([first, Outcome(None, {"n": 0.355, "stack": 1.48})], ["n", "stack"], strict=["n"])
-    with pytest.raises(ScanError, match="v\\(stack\\)"):
-        faults.check_references([first, Outcome(None, {"n": 0.35, "stack": 0.2})], ["n", "stack"], strict=["n"])
+    with pytest.raises(ScanError, match="v\\(n\\)"):
+        faults.check_references([first, Outcome(None, {"n": 0.345, "stack": 1.48})], ["n", "stack"], strict=["n"])
     with pytest.raises(ScanError):
         faults.check_references([Outcome(None, {"n": 0.35}), Outcome(None, {})], ["n"])
+
+
+def test_loose_nodes_that_move_are_listed():
+    first = Outcome(None, {"n": 0.35, "stack": 1.48, "other": 0.9})
+    moved = faults.check_references([first, Outcome(None, {"n": 0.35, "stack": 0.2, "other": 0.95})],
+                                    ["n", "stack", "other"], strict=["n"])
+    assert moved == [("stack", 1.48, 0.2)]
+    moved = faults.check_references([Outcome(None, {"n": 0.35, "stack": 0.2, "other": 0.9}), first],
+                                    ["n", "stack", "other"], strict=["n"])
+    assert moved == [("stack", 0.2, 1.48)]
 
 
 def test_coverage_counts_failed_flags_as_undetected():

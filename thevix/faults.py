@@ -305,20 +305,24 @@ def _outcome(fault, lines, probes, transient=False):
 
 
 def check_references(solved, probes, tolerance=0.1, strict=(), strict_tolerance=2e-3):
-    """Raise when the two solutions as drawn disagree, which means a fault was not put back.
+    """Raise when the two solutions as drawn disagree at a strict node, which means a fault was not put back.
 
-    Internal nodes of stacks that are off are set by leakage and move by tens of millivolts between
-    solutions, so every probe gets a loose tolerance and only the strict ones, the nodes that the
-    checker reads, a tight one.
+    The strict nodes are those the checker reads. The other probes are returned where they move by
+    more than the loose tolerance, because the internal node of a stack whose devices are both off
+    is held only by leakage and may settle anywhere between the rails from one solution to the next.
     """
     first, last = solved
+    moved = []
     for node in probes:
         if node not in first.values or node not in last.values:
             raise ScanError(f"v({node}) is missing from a solution of the circuit as drawn")
-        limit = strict_tolerance if node in strict else tolerance
-        if abs(first.values[node] - last.values[node]) > limit:
+        change = abs(first.values[node] - last.values[node])
+        if node in strict and change > strict_tolerance:
             raise ScanError(f"v({node}) is {first.values[node]:.4g} V before the faults and "
                             f"{last.values[node]:.4g} V after them")
+        if node not in strict and change > tolerance:
+            moved.append((node, first.values[node], last.values[node]))
+    return moved
 
 
 @dataclasses.dataclass

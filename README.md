@@ -78,8 +78,18 @@ selects the test phase, and the tester reads FLAG once in each:
 | 1 | b | set | pulled to VDD | on the test load |
 
 FLAG low in both phases is a pass. FLAG is also asserted when the checker's comparators lose
-their bias. The procedure is test-mode entry, FLAG read at 27 C in phase a and in phase b, TEST and
-CHK_EN low, the trim search, then a frequency check at the searched code.
+their bias, and that is read first: with TEST and CHK_EN high and EN low the converter parks PB at
+VDD, so FLAG must read high, which shows that the checker is powered and can flag. The procedure at
+27 C is:
+
+1. TEST and CHK_EN high, EN low: FLAG must be high.
+2. EN high, TRIM_IN0 low (phase a): FLAG must be low 3 us after EN rises.
+3. TRIM_IN0 high (phase b): FLAG must be low 3 us after TRIM_IN0 changes.
+4. TEST and CHK_EN low, the trim search, then a frequency check at the searched code.
+
+The benches hold these reads: `failsafe` (step 1 and a lost bias), `bist` (steps 2 and 3 on the
+fault-free circuit, read 2.9 us after test entry and 3 us after the phase change) and `faultscan`
+(the coverage of steps 2 and 3).
 
 ## Getting started
 
