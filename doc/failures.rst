@@ -581,3 +581,7 @@ the elements of its own faults. With the 36-segment state and all elements the s
 own elements a session, the same command took 1358 s, and 4 operating points failed, all in the
 converter, whose coverage rose from 31.7 to 42.1% as its faults solved. The two runs differ also by
 the feeds and the 21 segments, which add 42 faults to the list.
+
+Eight sessions instead of four, each with half as many elements, took the scan at ff_hot from
+836 s to 768 s of CPU with the same figures (57.2%, ``signoff sim signoff/thevix.toml faultscan
+--corner ff_hot``).
