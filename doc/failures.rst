@@ -534,3 +534,380 @@ The row is out of reach by area and stays open in ``signoff/pending``. The trim 
 worst step leaves when the search keeps the nearer of two codes, (sqrt(1 + s/100) - 1) x 100 for a
 step of s%, about half the step. It is 0.589% at tt, 0.583% at ss_cold and 0.591% at ff_hot, inside
 the 1% of ``trimmed_frequency``.
+
+Crossings
+---------
+
+The shortest bench of each block ran once, outside CI, at crossings of the specification's
+process, passive, temperature and supply ranges that the three signed-off corners leave out. Every
+figure below is from the schematic at commit 87b7496, one run each, with ngspice on one thread.
+The benches were called standalone from the project root, each under ``/usr/bin/time -f "%U s
+user"``, with RUN a run folder outside the project::
+
+   python3 benches/loop.py --process P --temp T --vdd V --res R --cap C --out RUN
+   python3 benches/osc.py --process P --temp T --vdd V --res R --cap C --code N --out RUN
+   python3 benches/startup.py --process P --temp T --vdd V --res R --cap C --out RUN
+   python3 -m thevix.plain benches/bist.sp --process P --temps T --vdd V --res R --cap C --seeds 30 --flag flag --out RUN
+   python3 -m thevix.plain benches/failsafe.sp --process P --temps T --vdd V --res R --cap C --out RUN
+   python3 benches/trim.py --process P --temp 27 --vdd 1.8 --res typical --cap typical --out RUN
+   python3 benches/faultscan.py --process P --temp 27 --vdd 1.8 --res typical --cap typical --out RUN
+   python3 benches/drift.py --process P --temp T --vdd V --res typical --cap typical --out RUN
+
+The benches of these crossings took 125.5 min of CPU in all, and the scratch runs of the
+diagnosis below took another 8.7 min.
+
+Passives against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slow transistors, cold, at low supply, were run with the low resistor and capacitor corner, and
+fast transistors, hot, at low supply, with the high one. The limits are those of the rows named.
+The oscillator rows hold 27 C and 1.8 V, and the frequencies at these temperatures carry no row
+of their own. Whether codes 0 and 63 still bracket 8 MHz is taken up in the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - ss, -40 C, 1.62 V, res and cap low
+     - ff, 85 C, 1.62 V, res and cap high
+   * - Phase margin, codes 0 and 63 (loop.py)
+     - ``loop_phase_margin``, at least 45 deg
+     - 86.46 deg, met
+     - 86.57 deg, met
+   * - Gain margin, codes 0 and 63
+     - ``loop_gain_margin``, at least 10 dB
+     - 19.45 dB, met
+     - 22.79 dB, met
+   * - Unity-gain frequency of the loop
+     - none
+     - 2.253 MHz
+     - 0.968 MHz
+   * - String and charging current settled to 1% after EN
+     - none
+     - 0.234 and 0.374 us
+     - 0.582 and 0.717 us
+   * - Frequency at codes 0, 32 and 63 (osc.py)
+     - none at this temperature and supply
+     - 8.212, 10.604 and 13.549 MHz
+     - 4.604, 5.962 and 7.648 MHz
+   * - Codes 0 and 63 bracket 8 MHz
+     - ``trim_coverage`` at 27 C and 1.8 V
+     - no, code 0 is 2.65% above
+     - no, code 63 is 4.40% below
+   * - First settled edge after EN and after a supply ramp (startup.py)
+     - ``first_edge``, at most 2 us
+     - 0.498 and 0.114 us, met
+     - 0.726 and 0.421 us, met
+   * - Bias settled to 1% after EN and after a supply ramp
+     - ``bias_startup``, at most 2 us
+     - 0.234 and 0.025 us, met
+     - 0.581 and 0.208 us, met
+   * - First settled edge after TEST falls, phase a and phase b
+     - ``restart_after_test``, at most 2 us
+     - 0.112 and 0.159 us, met
+     - 0.193 and 0.277 us, met
+   * - Self-test flag, fault-free, 30 mismatch seeds (bist.sp)
+     - ``selftest_false_flag``, at most 0
+     - 0 in 30 runs, met
+     - 0 in 30 runs, met
+   * - Test node over the 30 seeds, phase a and phase b
+     - none
+     - 0.2650 to 0.3070 V and 0.2667 to 0.3080 V
+     - 0.3143 to 0.3539 V and 0.3165 to 0.3508 V
+   * - Checker taps VL and VH over VREF
+     - none
+     - 0.2592 and 0.3711
+     - 0.2587 and 0.3705
+   * - Flag with PB shorted to VDD (failsafe.sp)
+     - ``checker_failsafe``, at least 1
+     - 1, PB at 1.620 V, met
+     - 1, PB at 1.620 V, met
+   * - Flag with the bias intact, and the test node
+     - none
+     - 0 at 0.2853 V
+     - 0 at 0.3346 V
+   * - CPU time: loop, osc at three codes, startup, bist, failsafe
+     - none
+     - 5.9, 121.5, 244.3, 125.6 and 7.1 s
+     - 7.7, 71.9, 171.6, 128.6 and 6.0 s
+
+The margins are the same at codes 0 and 63 because the DAC hangs off the converter's PD output,
+outside its loop. The tap ratios are from a scratch deck of the checker alone (VREF of 1.0 V behind
+1 kohm, CHK_EN high, PB at VDD - 0.9 V, one operating point). FLAG stayed low, but the fault-free
+test node comes close to a tap at both crossings. VREF at the pin is below 1.0 V, so the lowest
+node of the slow crossing clears VL by more than 5.8 mV. With VREF near the 0.982 V of the fault
+scan's fault-free solution at sf (its window is 0.2540 to 0.3639 V), the lowest node clears VL by
+about 10 mV and the highest node of the fast crossing clears VH by about 10 mV. These two
+clearances are estimates, since the bench does not print the taps.
+
+Trim reach at the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The untrimmed spread is wider at the two crossings than at ss_cold and ff_hot. At 27 C and 1.8 V
+(``benches/osc.py`` with the same process and passives), code 0 runs at 8.315 MHz with slow
+transistors and low passives, 3.93% above 8 MHz, and code 63 runs at 7.666 MHz with fast
+transistors and high passives, 4.17% below. No code then reaches 8 MHz. ``trimmed_frequency``
+(7.92 to 8.08 MHz) cannot be met at either crossing, and ``trim_coverage`` (at least 5%) reads
+-3.93% and -4.17%. ``trim_range_down`` and ``trim_range_up`` still hold: 22.54% and 27.77% for
+the slow crossing, 22.90% and 28.49% for the fast one, with code 32 from the scratch deck below.
+
+The frequency is set by the charging current over the ramp capacitor and the threshold VTH. A
+scratch copy of the trim bench's DAC sweep, run at the corner itself with VTH written out, and a
+copy of the oscillator deck of ``benches/osc.py`` at code 32 that also writes ramp A and VTH, split
+the period at 27 C and 1.8 V. The time from the ramp crossing VTH to the end of the half period
+(comparator, latch and discharge) is listed as the delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives
+     - Current at code 32
+     - VTH
+     - Frequency at code 32
+     - Delay
+   * - tt, typical
+     - 7.950 uA
+     - 0.4668 V
+     - 7.825 MHz
+     - 2.60 ns
+   * - ss, high (as ss_cold)
+     - 7.082 uA
+     - 0.4398 V
+     - 6.599 MHz
+     - 3.17 ns
+   * - ff, low (as ff_hot)
+     - 9.090 uA
+     - 0.4840 V
+     - 9.724 MHz
+     - 2.12 ns
+   * - ss, low
+     - 9.197 uA
+     - 0.4369 V
+     - 10.734 MHz
+     - 2.65 ns
+   * - ff, high
+     - 7.014 uA
+     - 0.4872 V
+     - 5.966 MHz
+     - 2.50 ns
+
+The current follows the passive corner and hardly the process, while VTH falls by about 6% at ss
+and rises by about 4% at ff against tt. VTH comes from the converter's threshold ladder, whose
+upper leg is res_generic_po (w = 0.4 um) and whose lower leg is mostly res_high_po (w = 0.35 um).
+In the kit both resistor models take their effective width from the poly CD offset sw_polycd,
+which the FET corner sets: +5.5 nm at ss, -5.5 nm at ff and zero at tt, sf and fs. The offset
+narrows res_generic_po and widens res_high_po, and the two legs move apart. The ladder alone at
+27 C, typical passives, one operating point with VREF at 1.0 V, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - VTH over VREF
+     - res_high_po w=0.35 l=0.5
+     - res_generic_po w=0.4 l=20
+   * - tt
+     - 0.4715
+     - 1460.8 ohm
+     - 2802.3 ohm
+   * - ss
+     - 0.4472
+     - 1420.5 ohm
+     - 2993.8 ohm
+   * - ff
+     - 0.4952
+     - 1503.5 ohm
+     - 2633.9 ohm
+   * - sf and fs
+     - 0.4714 and 0.4715
+     - 1460.8 ohm
+     - 2802.3 ohm
+
+With sw_polycd set to zero in a copy of the kit's ss and ff FET parameters, the ratio is 0.4715
+and 0.4714 and both resistors take their tt values. The offset accounts for the whole shift.
+The signed-off corners pair slow transistors with high passives and fast transistors with low
+ones, so the ladder's shift there works against the RC corner and hides about 10% of the spread.
+At code 32 the spread is 1.474 between ss_cold and ff_hot and 1.799 between the two crossings.
+
+The ramp capacitors and the fixed parts were centred on ss_cold and ff_hot, which are not the
+extremes of frequency. A ladder whose two legs follow the poly CD alike would remove most of the
+shift, for example wider bodies in both legs (a 2 um res_generic_po moves by about 1.1% and a
+1 um res_high_po by about 1.1% for the same offset, from the model's width terms, not simulated).
+Note that the remaining spread is still wide for the DAC. Taking the process and passive factors
+as independent, the spread without the ladder's shift is about the geometric mean of 1.474 and
+1.799, 1.63 (an estimate, not simulated). Reaching 5% past 8 MHz at both ends needs f(63)/f(0)
+of at least 1.105 times the spread, about 1.80, which is a mean step of 0.94% over 63 codes
+against the 0.9% of ``trim_step``. The DAC gives 1.650 and 1.667 at the two crossings.
+
+Transistors against each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench and the fault scan ran at sf and fs, 27 C and 1.8 V, typical passives. The trimmed
+frequency is at the code of the bench's binary search on transistors, since no model exists yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - sf
+     - fs
+   * - Trimmed code and frequency (trim.py)
+     - ``trimmed_frequency``, 7.92 to 8.08 MHz
+     - 35, 7.989 MHz, met
+     - 35, 7.990 MHz, met
+   * - Frequency at codes 0, 32 and 63
+     - none
+     - 6.018, 7.799 and 10.010 MHz
+     - 6.045, 7.803 and 9.969 MHz
+   * - Range below mid-code
+     - ``trim_range_down``, at least 20%
+     - 22.84%, met
+     - 22.53%, met
+   * - Range above mid-code
+     - ``trim_range_up``, at least 20%
+     - 28.35%, met
+     - 27.75%, met
+   * - Reach past 8 MHz
+     - ``trim_coverage``, at least 5%
+     - 24.78%, met
+     - 24.44%, met
+   * - Smallest and largest step
+     - ``trim_monotonic``, at least 0, and ``trim_step``, at most 0.9%
+     - 0.804% and 0.820%, met
+     - 0.791% and 0.807%, met
+   * - Smallest and largest step, 10 mismatch seeds
+     - ``trim_monotonic_mismatch``, at least 0, and ``trim_step_mismatch``, at most 0.9%
+     - 0.480%, met, and 1.491%, missed
+     - 0.477%, met, and 1.458%, missed
+   * - Trimmed error bound from the worst step
+     - none
+     - 0.743%
+     - 0.726%
+   * - d ln f / d ln I
+     - none
+     - 0.972
+     - 0.956
+   * - Core coverage by FLAG (faultscan.py)
+     - ``coverage_every_corner``, stretch, at least 75%
+     - 51.4% (358 of 696), missed (stretch)
+     - 54.7% (381 of 696), missed (stretch)
+   * - Detected in phase a, added by phase b
+     - none
+     - 235 and 123
+     - 237 and 144
+   * - Core coverage with the node 25 mV outside the window
+     - none
+     - 49.3%
+     - 54.5%
+   * - Converter and DAC coverage, phase a only
+     - none
+     - 32.8% and 26.2%
+     - 37.6% and 26.2%
+   * - Solutions failed and counted undetected, power-up transients run
+     - none
+     - 51 and 48
+     - 18 and 8
+   * - CPU time: trim and fault scan
+     - none
+     - 404.6 and 2095.0 s
+     - 360.8 and 1302.7 s
+
+``coverage_typical`` (at least 50%) binds tt alone and is not held at sf or fs. The mismatch
+step is open in ``signoff/pending`` at every corner (DAC steps with mismatch, above).
+
+Operating points of the fault scan at sf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At sf the operating point failed for 37 core faults in phase a and for 117 of the 461 core faults
+that phase b reads, against 5 and 3 at fs. In each phase 24 of them ran as power-up transients, as
+the bench allows, and 13 stayed undecided in phase a and 93 in phase b. All of the 93 are latch
+faults, and 18 of them are gate opens. A 10 Mohm gate open carries no DC current and cannot move the
+solution, so these are failures of the solver (source stepping failed) rather than of the circuit.
+The report lists 10 core faults, those left undecided in phase a and not flagged in phase b. A fault
+that was solved and undetected in phase a but failed in phase b keeps its phase a result and does
+not appear in the report's list of failed solutions, so the 93 undecided in phase b are counted
+undetected without being named. The 51.4% at sf is therefore a lower bound. The per-fault table
+beside the run (``faultscan/faults.txt``) shows them as ``failed`` in the phase b column.
+
+Drift at sf and fs
+~~~~~~~~~~~~~~~~~~
+
+Each run trims by the bench's binary search at 27 C and 1.8 V and then reads the same code at the
+run's temperature and supply. Both processes trimmed to code 35, at 7.989 MHz (sf) and 7.990 MHz
+(fs). The rows are ``drift_after_trim`` (within 3.5%) and ``drift_stretch`` (within 2%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature
+     - Supply
+     - Frequency
+     - Drift
+     - Rows
+     - CPU time
+   * - sf
+     - -40 C
+     - 1.62 V
+     - 7.886 MHz
+     - -1.294%
+     - both met
+     - 325.3 s
+   * - sf
+     - -40 C
+     - 1.98 V
+     - 7.942 MHz
+     - -0.598%
+     - both met
+     - 317.3 s
+   * - sf
+     - 85 C
+     - 1.62 V
+     - 8.009 MHz
+     - +0.246%
+     - both met
+     - 298.4 s
+   * - sf
+     - 85 C
+     - 1.98 V
+     - 7.985 MHz
+     - -0.051%
+     - both met
+     - 292.1 s
+   * - fs
+     - -40 C
+     - 1.62 V
+     - 7.856 MHz
+     - -1.683%
+     - both met
+     - 309.8 s
+   * - fs
+     - -40 C
+     - 1.98 V
+     - 8.033 MHz
+     - +0.544%
+     - both met
+     - 309.2 s
+   * - fs
+     - 85 C
+     - 1.62 V
+     - 7.924 MHz
+     - -0.831%
+     - both met
+     - 306.3 s
+   * - fs
+     - 85 C
+     - 1.98 V
+     - 8.101 MHz
+     - +1.389%
+     - both met
+     - 318.1 s
+
+At fs the frequency rises by 2.2% from 1.62 to 1.98 V at either temperature, against +0.7% at
+-40 C and -0.3% at 85 C at sf. The same scratch split at -40 C and code 32 shows where. The
+current and VTH move by under 0.4%, while the delay falls from 3.75 ns at 1.62 V to 2.57 ns at
+1.98 V at fs, against 2.64 and 2.17 ns at sf. The PMOS are slow at fs and the comparators have PMOS
+input pairs, which is the likely cause. The delay was not split further. The worst drift, -1.68%
+at fs, -40 C and 1.62 V, is the crossing closest to the stretch limit.
