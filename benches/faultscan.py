@@ -263,7 +263,9 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
     lines += [f"  {count:>4d}  {block or '(top)'}  {family}"
               for (block, family), count in faults.undetected_groups(core, FLAG, vdd)]
     decided = [outcome for outcome in core if outcome.window]
-    failed = [outcomes[fault] for found in groups.values() for fault in found if outcomes[fault].failed]
+    # a failure in either phase is listed, also where the other phase solved the fault
+    failed = [(phase, found[fault]) for phase, found in zip(PHASES, phases) for members in groups.values()
+              for fault in members if fault in found and found[fault].failed]
     lines += ["", f"Core faults whose operating point failed, run as power-up transients and read by FLAG over the "
               f"last {1e6 * FLAG_WINDOW:g} us of {1e6 * SETTLE:g} us: {retried}"]
     lines += [f"  {outcome.fault.name}: {outcome.reading(vdd)}" for outcome in decided]
@@ -272,8 +274,8 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
               f"{len(unsettled)}"]
     lines += [f"  phase {phase} {node}: {first:.4f} and {other:.4f} V"
               for (phase, node), (first, other) in sorted(unsettled.items())]
-    lines += ["", f"Faults whose solution failed, counted as undetected: {len(failed)}"]
-    lines += [f"  {outcome.fault.group} {outcome.fault.name}: {outcome.failed}" for outcome in failed]
+    lines += ["", f"Solutions that failed, each counted as undetected in its phase: {len(failed)}"]
+    lines += [f"  phase {phase} {outcome.fault.group} {outcome.fault.name}: {outcome.failed}" for phase, outcome in failed]
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -294,8 +296,8 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
             table.append(f"{fault.group + ' ' + fault.name:<44} " + " ".join(cells))
     (setup.folder / "faultscan" / "faults.txt").write_text("\n".join(table) + "\n")
 
-    for outcome in failed:
-        print(f"failed solution: {outcome.fault.group} {outcome.fault.name}", file=sys.stderr)
+    for phase, outcome in failed:
+        print(f"failed solution in phase {phase}: {outcome.fault.group} {outcome.fault.name}", file=sys.stderr)
     print(f"report in {path}; best node {rows[0][0]} ({100 * rows[0][2]:.1f}%); {retried} faults run as "
           f"transients; ngspice CPU time {cpu:.0f} s", file=sys.stderr)
 
