@@ -882,6 +882,15 @@ not appear in the report's list of failed solutions, so the 93 undecided in phas
 undetected without being named. The 51.4% at sf is therefore a lower bound. The per-fault table
 beside the run (``faultscan/faults.txt``) shows them as ``failed`` in the phase b column.
 
+Both causes are mended in the circuit and bench now in the project. The scan's sessions each carry
+only their own fault elements, so each solves a matrix about half as large, and the report lists
+a failed solution of either phase by name. With the 57-segment load and 200 kohm feeds of attempt 6
+the same commands (``python3 benches/faultscan.py --process sf`` and ``--process fs``, 27 C,
+1.8 V, typical passives) give 56.8% (419 of 738) at sf and 57.0% (421 of 738) at fs, 55.7% and
+56.0% with the node 25 mV outside the window. One solution failed at each, in the converter, and
+4 and 0 core faults ran as power-up transients. The converter's coverage is 42.6% and 42.3% and
+the DAC's 26.2% at both. The two scans took 962 and 840 s of CPU.
+
 Drift at sf and fs
 ~~~~~~~~~~~~~~~~~~
 
