@@ -43,7 +43,7 @@ emid mid 0 vdd 0 0.5
 .control
 set num_threads=1
 save v(flag) v(mid) v(xdut.tnode)
-tran 10n 6u
+tran 20n 6u
 meas tran flag_a find v(flag) at=3u
 meas tran flag_b find v(flag) at=6u
 meas tran mid_end find v(mid) at=6u

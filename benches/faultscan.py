@@ -32,6 +32,8 @@ RETRY_LIMIT = 24
 
 # the converter's and DAC's faults are read in the first phase only, to keep the scan's CPU time in bounds
 BOTH_PHASES = ("core",)
+# and at the typical process only, where the specification sets the coverage
+EXTRA_PROCESS = "tt"
 SETTLE = 4e-6
 FLAG_WINDOW = 1e-6
 
@@ -195,6 +197,8 @@ def scan_phase(setup, devices, folder, phase, chosen, probes, strict):
 
 def scan(setup, cells):
     devices, groups, candidates, taps, probes, watched = plan(cells)
+    if setup.process != EXTRA_PROCESS:
+        groups = {"core": groups["core"]}
     every = [fault for found in groups.values() for fault in found]
     folder = setup.folder / "faultscan"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -257,7 +261,8 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
               f"{references[-1][watched]:.4f} V in phase {PHASES[-1]}, window {low:.4f} to {high:.4f} V.",
               f"Coverage by FLAG: core {results['core'].percent:.1f}% ({results['core'].detected} of "
               f"{results['core'].faults}; phase {PHASES[0]} {by_phase[0]}, phase {PHASES[-1]} adds {by_phase[-1]}), "
-              f"vtoi {results['vtoi'].percent:.1f}% and dac {results['dac'].percent:.1f}% (phase {PHASES[0]} only).",
+              + (f"vtoi {results['vtoi'].percent:.1f}% and dac {results['dac'].percent:.1f}% (phase {PHASES[0]} only)."
+               if "vtoi" in results else f"vtoi and dac not scanned at {setup.process}, only at {EXTRA_PROCESS}."),
               f"Detected with the watched node at least {1000 * MARGIN:.0f} mV outside the window: {margined} "
               f"({100 * margined / len(core):.1f}%).", "", "Undetected core faults by block and kind:"]
     lines += [f"  {count:>4d}  {block or '(top)'}  {family}"
@@ -309,8 +314,9 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
     cli.emit("detected_phase_b", by_phase[-1])
     cli.emit("failed_runs", len(failed))
     cli.emit("transient_runs", retried)
-    cli.emit("vtoi_coverage_pct", results["vtoi"].percent)
-    cli.emit("dac_coverage_pct", results["dac"].percent)
+    if "vtoi" in results:
+        cli.emit("vtoi_coverage_pct", results["vtoi"].percent)
+        cli.emit("dac_coverage_pct", results["dac"].percent)
 
 
 def corner_label(setup):

@@ -971,3 +971,8 @@ current and VTH move by under 0.4%, while the delay falls from 3.75 ns at 1.62 V
 1.98 V at fs, against 2.64 and 2.17 ns at sf. The PMOS are slow at fs and the comparators have PMOS
 input pairs, which is the likely cause. The delay was not split further. The worst drift, -1.68%
 at fs, -40 C and 1.62 V, is the crossing closest to the stretch limit.
+
+The self-test bench ran with a 10 ns time step. Three mismatch seeds at -40 and 85 C, tt
+(``python3 -m thevix.plain`` on copies of ``benches/bist.sp``), gave the test node within 0.06 mV
+of the 10 ns figures with a 20 ns step and within 1.8 mV with 50 ns, for 21.5, 18.7 and 15.6 s of
+CPU. The bench now steps at 20 ns.
