@@ -193,9 +193,9 @@ faults that CI does not run.
      - The kit's corner shift depends on a device's finger count, so the binary DAC's carries step
        further at the skewed corners.
      - serious
-     - Switched groups built from identical single-unit instances and fixed parts from copies of
-       the unit (``m=``), so every DAC device takes the unit's corner shift, and the ramp
-       capacitors re-centred. Parallel copies of the unit carry one set of faults in the scan.
+     - Switched groups and fixed parts built as copies of one unit-wide device (``m=`` with a
+       matching ``mult=``), so every DAC device takes the unit's corner shift, and the ramp
+       capacitors re-centred.
      - ``trim`` bench at every corner, crossings at sf and fs
    * - 22
      - The step row with mismatch is out of reach by area.

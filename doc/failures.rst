@@ -365,12 +365,13 @@ single finger takes 1.44 times the corner's value and a device of 210 such finge
 corner's value is 10 mV at ss and ff and 37 mV at sf and fs, so a unit and a 210-finger device part
 by about 4.8 mV at ss and ff and by 17.6 mV at sf and fs.
 
-Each switched group is now 2^k instances of the unit (pfet_01v8 w=0.42 l=8, one finger). Each
-fixed part is one unit-wide device copied n_out or n_ref times by ``m=``, with ``mult=`` set to the
-same count because the kit divides the mismatch draw by the square root of mult. Every device of
-the DAC then takes the unit's corner shift, and a fixed part keeps the mismatch of one device of its
-whole area, as before. The netlist is typed out by ``cells/thevix_dac.py``, and
-``tests/test_dac_netlist.py`` checks the file against the script. ngspice keeps ``m=`` on the kit
+Each switched group was first made of 2^k instances of the unit (pfet_01v8 w=0.42 l=8, one
+finger), typed out by a script. Each fixed part is one unit-wide device copied n_out or n_ref times
+by ``m=``, with ``mult=`` set to the same count because the kit divides the mismatch draw by the
+square root of mult. Every device of the DAC then takes the unit's corner shift, and a fixed part
+keeps the mismatch of one device of its whole area, as before. The groups are now written the same
+way, one unit-wide device with ``m=`` and ``mult=`` of 2^k, which takes the same corner shift as
+2^k instances and the same mismatch spread, and adds no device to the simulation. ngspice keeps ``m=`` on the kit
 device in both its default and its HSPICE-compatible mode (a one-device deck at fs gives exactly
 210 times the unit's current), and a dropped ``m=`` would take the fixed parts to one unit each,
 which no trim row could pass.
