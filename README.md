@@ -96,7 +96,8 @@ Pass the tests:
     make test
 
 `.ci/run` installs what it needs, runs `make test`, builds the logic and runs `signoff run` on
-every configuration in `signoff/`, then prints `signoff/pending` and its own wall time.
+every configuration in `signoff/`, then prints `signoff/pending`, its wall time and the CPU time of
+itself and every child process, in minutes.
 
 ## Make targets
 
