@@ -50,7 +50,7 @@ def main():
     setup, args = cli.setup("trim figures at 27 C and 1.8 V")
     folder = setup.folder / "trim"
 
-    # trimmed code by binary search on transistors
+    # trimmed code on transistors
     chosen, measured = oscillator.search(setup, folder, TRIM_TEMP, TRIM_VDD)
     for code in (0, 32, 63):
         if code not in measured:

@@ -1,4 +1,4 @@
-"""Transistor-level runs of the oscillator at a fixed code, and a binary search for the trimmed code."""
+"""Transistor-level runs of the oscillator at a fixed code, and the search for the trimmed code."""
 
 import math
 
@@ -11,6 +11,18 @@ TARGET_HZ = 8e6
 SETTLE = 1.5e-6
 STOP = 3.0e-6
 MIN_CYCLES = 6
+
+# codes and the unit counts of the ratio DAC's fixed parts (cells/thevix_dac.spice)
+FIRST_CODE = 0
+LAST_CODE = 63
+START_CODE = 32
+N_OUT = 210
+N_REF = 210
+PREDICTED_RUNS = 6
+
+
+class SearchError(ValueError):
+    pass
 
 
 def frequency_deck(setup, code, temp=None, vdd=None, seed=None, stop=STOP, options=""):
@@ -40,25 +52,105 @@ def frequency(setup, code, folder, temp=None, vdd=None, seed=None, stop=STOP, se
     return spans.size / (edges[-1] - edges[0])
 
 
-def search(setup, folder, temp=None, vdd=None, seed=None, target=TARGET_HZ):
-    """Code nearest the target frequency by binary search on transistors; returns code and {code: Hz}."""
+def dac_law(code, n_out=N_OUT, n_ref=N_REF):
+    """Log of the ratio DAC's gain, I ~ (n_out + code) / (n_ref + 63 - code)."""
+    return math.log((n_out + code) / (n_ref + LAST_CODE - code))
+
+
+def _law_code(value, n_out, n_ref):
+    gain = math.exp(value)
+    return (gain * (n_ref + LAST_CODE) - n_out) / (1.0 + gain)
+
+
+def _predict(measured, target, low, high, n_out, n_ref):
+    """Code at which the target falls, on ln f = a + s ln I through the nearest measured codes."""
+    if low is not None and high is not None:
+        pair = (low, high)
+    else:
+        pair = sorted(measured, key=lambda code: abs(math.log(measured[code] / target)))[:2]
+    if len(pair) == 1:
+        # one point: frequency in proportion to the current
+        code = pair[0]
+        slope = 1.0
+    else:
+        first, second = pair
+        slope = (math.log(measured[second] / measured[first])
+                 / (dac_law(second, n_out, n_ref) - dac_law(first, n_out, n_ref)))
+        code = first
+    value = dac_law(code, n_out, n_ref) + math.log(target / measured[code]) / slope
+    if value > 50:
+        return math.inf
+    if value < -50:
+        return -math.inf
+    return _law_code(value, n_out, n_ref)
+
+
+def nearest_code(measure, target=TARGET_HZ, start=START_CODE, n_out=N_OUT, n_ref=N_REF):
+    """Code whose frequency lies nearest the target in ratio, and {code: Hz} of the codes measured.
+
+    measure(code) returns the frequency at a code. The frequency must rise with the code: the
+    codes measured are checked against each other, and any pair out of order raises SearchError.
+    A target below f(0) gives code 0 and one above f(63) gives code 63.
+    """
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise SearchError(f"target {target!r} is not a positive frequency")
+    if not FIRST_CODE <= start <= LAST_CODE:
+        raise SearchError(f"start code {start} is outside {FIRST_CODE} to {LAST_CODE}")
     measured = {}
 
     def at(code):
-        if code not in measured:
-            measured[code] = frequency(setup, code, folder / f"code{code:02d}", temp, vdd, seed)
-        return measured[code]
+        value = measure(code)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SearchError(f"code {code}: frequency {value!r} is not a positive number")
+        measured[code] = float(value)
+        ordered = [measured[key] for key in sorted(measured)]
+        if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+            listing = ", ".join(f"{key}: {measured[key]:.6g}" for key in sorted(measured))
+            raise SearchError(f"frequency does not rise with the code ({listing})")
 
-    low, high = 0, 63
-    if at(low) >= target:
-        return low, measured
-    if at(high) <= target:
-        return high, measured
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) <= target:
-            low = middle
+    # bracket widths after each run, None while the answer lies beyond the codes measured
+    widths = []
+    at(start)
+    while True:
+        below = [code for code, value in measured.items() if value <= target]
+        above = [code for code, value in measured.items() if value > target]
+        low = max(below) if below else None
+        high = min(above) if above else None
+
+        if low is None and high == FIRST_CODE:
+            return FIRST_CODE, measured
+        if high is None and low == LAST_CODE:
+            return LAST_CODE, measured
+        if low is not None and high is not None and high - low == 1:
+            best = min((low, high), key=lambda code: abs(math.log(measured[code] / target)))
+            return best, measured
+
+        floor = FIRST_CODE - 1 if low is None else low
+        ceiling = LAST_CODE + 1 if high is None else high
+        widths.append(None if low is None or high is None else high - low)
+
+        # fall back to bisection once the law stops closing in, so a search ends within 12 runs
+        stalled = len(widths) > 2 and widths[-3] is not None and 2 * widths[-1] > widths[-3]
+        if stalled or len(measured) >= PREDICTED_RUNS:
+            code = (floor + ceiling) // 2
         else:
-            high = middle
-    best = min((low, high), key=lambda code: abs(math.log(at(code) / target)))
-    return best, measured
+            estimate = _predict(measured, target, low, high, n_out, n_ref)
+            if estimate == math.inf:
+                code = LAST_CODE
+            elif estimate == -math.inf:
+                code = FIRST_CODE
+            else:
+                base = math.floor(estimate)
+                if base == low:
+                    code = base + 1
+                elif base + 1 == high:
+                    code = base
+                else:
+                    code = round(estimate)
+        at(min(max(code, floor + 1), ceiling - 1))
+
+
+def search(setup, folder, temp=None, vdd=None, seed=None, target=TARGET_HZ, start=START_CODE, stop=STOP):
+    """Code nearest the target frequency on transistors; returns the code and {code: Hz}."""
+    return nearest_code(lambda code: frequency(setup, code, folder / f"code{code:02d}", temp, vdd, seed, stop),
+                        target, start)
