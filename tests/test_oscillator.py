@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from thevix import oscillator
+from thevix import oscillator, waveform
 from thevix.oscillator import SearchError
 
 TARGET = 8e6
@@ -146,3 +147,32 @@ def test_dac_law():
     assert oscillator.dac_law(0) == pytest.approx(math.log(210 / 273))
     assert oscillator.dac_law(63) == pytest.approx(-oscillator.dac_law(0))
     assert oscillator.dac_law(31.5) == pytest.approx(0.0)
+
+
+class Setup:
+    def includes(self, *arguments):
+        return ""
+
+
+def clock_run(monkeypatch, start_hz, final_hz, switch=1.2e-6):
+    """A fake ngspice run whose CLK runs at start_hz, then at final_hz from switch on."""
+    def run(deck, folder, name):
+        time = np.arange(0.0, oscillator.STOP + 1e-12, 0.5e-9)
+        phase = np.where(time < switch, start_hz * time, start_hz * switch + final_hz * (time - switch))
+        clock = 0.9 + 0.9 * np.sin(2 * math.pi * phase)
+        supply = np.full_like(time, 1.8)
+        np.savetxt(folder / "clk.txt", np.column_stack([time, clock, time, supply]))
+        return ""
+    monkeypatch.setattr(oscillator.spice, "run", run)
+
+
+def test_frequency_after_the_start(tmp_path, monkeypatch):
+    clock_run(monkeypatch, 5e6, 8e6)
+    assert oscillator.frequency(Setup(), 32, tmp_path) == pytest.approx(8e6, rel=1e-5)
+
+
+def test_frequency_too_slow_to_count(tmp_path, monkeypatch):
+    # about four periods from 1.5 to 3 us
+    clock_run(monkeypatch, 2.7e6, 2.7e6)
+    with pytest.raises(waveform.MeasureError, match="periods from"):
+        oscillator.frequency(Setup(), 32, tmp_path)

@@ -48,7 +48,8 @@ def frequency(setup, code, folder, temp=None, vdd=None, seed=None, stop=STOP, se
     level = 0.5 * float(np.median(supply))
     edges, spans = waveform.periods(time, clock, level, settle)
     if spans.size < MIN_CYCLES:
-        raise waveform.MeasureError(f"code {code}: {spans.size} periods after {settle:g} s, oscillator stalled")
+        raise waveform.MeasureError(f"code {code}: {spans.size} periods from {settle:g} to {stop:g} s, "
+                                    f"{MIN_CYCLES} needed; oscillator stalled or too slow")
     return spans.size / (edges[-1] - edges[0])
 
 
