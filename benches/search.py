@@ -12,10 +12,9 @@ from thevix import cli, deck, spice, waveform  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 8e6
 REFCLK_HZ = 2e6
-START_AT = 3e-6
-# a 32-cycle search ended 135 us after TRIM_START at tt, and the run took 18 min of CPU
-# (signoff sim signoff/thevix.toml search --corner tt)
-STOP = 150e-6
+START_AT = 2e-6
+# DONE rises 135 us after TRIM_START at tt and ss_cold, and CLK is counted from 1 us after DONE
+STOP = 142e-6
 TRIM_IN = 32
 
 
@@ -51,10 +50,12 @@ def search_deck(setup, vvp):
     lines.append("cclk clk vss 50f")
     for name in ("out5", "out4", "out3", "out2", "out1", "out0", "done"):
         lines.append(f"cload_{name} {name} vss 10f")
-    lines.append(deck.TRAN_OPTIONS)
+    lines.append(deck.SEARCH_OPTIONS)
+    probes = "v(clk) v(done) v(out5) v(out4) v(out3) v(out2) v(out1) v(out0) v(vdd)"
     lines.append(".control\nset num_threads=1\n"
-                 f"tran {deck.TRAN_STEP} {STOP:.6g}\n"
-                 "wrdata search.txt v(clk) v(done) v(out5) v(out4) v(out3) v(out2) v(out1) v(out0) v(vdd)\n"
+                 f"save {probes}\n"
+                 f"tran {deck.SEARCH_STEP} {STOP:.6g}\n"
+                 f"wrdata search.txt {probes}\n"
                  ".endc\n.end\n")
     return "\n".join(lines)
 

@@ -587,6 +587,66 @@ Eight sessions instead of four, each with half as many elements, took the scan a
 836 s to 768 s of CPU with the same figures (57.2%, ``signoff sim signoff/thevix.toml faultscan
 --corner ff_hot``).
 
+Search deck
+-----------
+
+The search bench runs the whole macro with the trim logic for the length of a 32-cycle search, and
+it was the largest CPU item of CI. The deck now saves only CLK, DONE, the code outputs and VDD,
+where it kept every node (about 2.7 GB a run). At tt, with the unit-instance DAC of the time
+(``signoff sim signoff/thevix.toml search --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step ceiling and truncation
+     - Code after DONE
+     - Frequency error after DONE
+     - Timepoints
+     - CPU time
+   * - 1 ns, trtol=1
+     - 35
+     - -0.148%
+     -
+     - 2458 s
+   * - 2 ns, trtol=1
+     - 35
+     - -0.099%
+     - 252,375
+     - 2142 s
+   * - 4 ns, trtol=1
+     - 36
+     - +0.677%
+     -
+     - 2132 s
+   * - 2 ns, trtol=7
+     - 34
+     - -0.382%
+     - 250,506
+     - 1819 s
+
+The number of timepoints hardly moves with either setting, because the edges of the ramps, latch
+and logic set the step. A 4 ns ceiling moved the count across a decision, and so did the looser
+truncation at 2 ns, one code either way from the 1 ns run and well inside the 3% of the function
+rows. The deck runs at 2 ns with trtol=7, and its transient is shorter: TRIM_START rises at 2 us
+instead of 3 us, and the run stops 7 us after DONE instead of 15 us, since DONE rises 135 us after
+TRIM_START at tt and ss_cold and CLK is counted from 1 us after DONE.
+
+CPU time of the benches
+-----------------------
+
+The self-test bench ran with a 10 ns time step. Three mismatch seeds at -40 and 85 C, tt
+(``python3 -m thevix.plain`` on copies of ``benches/bist.sp``), gave the test node within 0.06 mV
+of the 10 ns figures with a 20 ns step and within 1.8 mV with 50 ns, for 21.5, 18.7 and 15.6 s of
+CPU. The bench now steps at 20 ns.
+
+The DAC groups as ``m=`` copies of the unit, in place of 2^k instances, took one oscillator run at
+code 32, tt (``python3 benches/osc.py --process tt --code 32``, both DACs side by side) from 27.6 s
+to 22.0 s of CPU, at 7.8259 and 7.8260 MHz. The trim bench's nominal steps stayed at 0.801 to
+0.817% (``signoff sim signoff/thevix.toml trim --corner tt``).
+
+The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
+ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.
+
 Crossings
 ---------
 
@@ -972,8 +1032,3 @@ current and VTH move by under 0.4%, while the delay falls from 3.75 ns at 1.62 V
 1.98 V at fs, against 2.64 and 2.17 ns at sf. The PMOS are slow at fs and the comparators have PMOS
 input pairs, which is the likely cause. The delay was not split further. The worst drift, -1.68%
 at fs, -40 C and 1.62 V, is the crossing closest to the stretch limit.
-
-The self-test bench ran with a 10 ns time step. Three mismatch seeds at -40 and 85 C, tt
-(``python3 -m thevix.plain`` on copies of ``benches/bist.sp``), gave the test node within 0.06 mV
-of the 10 ns figures with a 20 ns step and within 1.8 mV with 50 ns, for 21.5, 18.7 and 15.6 s of
-CPU. The bench now steps at 20 ns.
