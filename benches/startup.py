@@ -44,7 +44,7 @@ def startup_deck(setup, case):
     lines.append(deck.code_pins(CODE))
     lines.append("xdut vdd vss vref en test phase chk code0 code1 code2 code3 code4 code5 flag clk thevix_analog")
     lines.append("cclk clk vss 50f")
-    lines.append(deck.TRAN_OPTIONS)
+    lines.append(deck.COARSE_OPTIONS)
     lines.append(".control\nset num_threads=1\n"
                  f"tran {deck.TRAN_STEP} {stop:.6g}\n"
                  f"wrdata startup.txt v(clk) v({BIAS_NODE},{STRING_SOURCE}) v(vdd)\n"

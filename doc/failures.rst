@@ -644,6 +644,11 @@ code 32, tt (``python3 benches/osc.py --process tt --code 32``, both DACs side b
 to 22.0 s of CPU, at 7.8259 and 7.8260 MHz. The trim bench's nominal steps stayed at 0.801 to
 0.817% (``signoff sim signoff/thevix.toml trim --corner tt``).
 
+The start-up bench reads edge times against 2 us, and it now takes the search deck's truncation
+(trtol=7). At tt (``signoff sim signoff/thevix.toml startup --corner tt``) the first edge after EN
+moved from 0.489 to 0.489 us, the restart after test from 0.214 to 0.214 us, and the CPU time from
+263 s (trtol=1, unit-instance DAC) to 122 s.
+
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
 ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.
 

@@ -21,10 +21,10 @@ EDGE = 200e-12
 # about 0.01% of a 20 ps fixed-step run at a sixteenth of the time
 TRAN_STEP = "1n"
 TRAN_OPTIONS = ".options trtol=1"
-# the search bench runs the whole macro for 140 us and resolves one count in 128, so it takes a
-# looser truncation error and a 2 ns ceiling (doc/failures.rst, Search deck)
+# benches that read a count or an edge time, not a period to 0.01%, take a looser truncation error;
+# the search bench runs the whole macro for 140 us and also a 2 ns ceiling (doc/failures.rst, Search deck)
 SEARCH_STEP = "2n"
-SEARCH_OPTIONS = ".options trtol=7"
+COARSE_OPTIONS = ".options trtol=7"
 
 
 class DeckError(RuntimeError):
