@@ -15,8 +15,8 @@ rtest test_drive test 500
 vchk chk_drive 0 pwl(0 0 100n 0 100.2n {vdd})
 rchk chk_drive chk 500
 
-* phase a, then phase b from 3 us
-vphase phase_drive 0 pwl(0 0 3u 0 3.0002u {vdd})
+* phase a, then phase b from 2 us
+vphase phase_drive 0 pwl(0 0 2u 0 2.0002u {vdd})
 rphase phase_drive phase 500
 
 * code 32
@@ -43,14 +43,14 @@ emid mid 0 vdd 0 0.5
 .control
 set num_threads=1
 save v(flag) v(mid) v(xdut.tnode)
-tran 20n 6u
-meas tran flag_a find v(flag) at=3u
-meas tran flag_b find v(flag) at=6u
-meas tran mid_end find v(mid) at=6u
-meas tran tnode_a find v(xdut.tnode) at=3u
-meas tran tnode_a_early find v(xdut.tnode) at=2.5u
-meas tran tnode_b find v(xdut.tnode) at=6u
-meas tran tnode_b_early find v(xdut.tnode) at=5.5u
+tran 20n 4u
+meas tran flag_a find v(flag) at=2u
+meas tran flag_b find v(flag) at=4u
+meas tran mid_end find v(mid) at=4u
+meas tran tnode_a find v(xdut.tnode) at=2u
+meas tran tnode_a_early find v(xdut.tnode) at=1.5u
+meas tran tnode_b find v(xdut.tnode) at=4u
+meas tran tnode_b_early find v(xdut.tnode) at=3.5u
 let flag = (flag_a gt mid_end) + (flag_b gt mid_end)
 let tnode_settle_mv = max(abs(tnode_a - tnode_a_early), abs(tnode_b - tnode_b_early))*1000
 echo "flag = $&flag"

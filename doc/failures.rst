@@ -637,7 +637,10 @@ CPU time of the benches
 The self-test bench ran with a 10 ns time step. Three mismatch seeds at -40 and 85 C, tt
 (``python3 -m thevix.plain`` on copies of ``benches/bist.sp``), gave the test node within 0.06 mV
 of the 10 ns figures with a 20 ns step and within 1.8 mV with 50 ns, for 21.5, 18.7 and 15.6 s of
-CPU. The bench now steps at 20 ns.
+CPU. The bench now steps at 20 ns, and it reads phase a 1.9 us after test entry and phase b 2 us
+after the phase change, where it read at 2.9 and 3 us. In the 90 runs at tt the node moves by at
+most 1.9 mV in the last 0.5 us before each read, and FLAG stays low in all of them, for 162 s of
+CPU (``signoff sim signoff/thevix.toml bist --corner tt``).
 
 The DAC groups as ``m=`` copies of the unit, in place of 2^k instances, took one oscillator run at
 code 32, tt (``python3 benches/osc.py --process tt --code 32``, both DACs side by side) from 27.6 s
@@ -646,7 +649,7 @@ to 22.0 s of CPU, at 7.8259 and 7.8260 MHz. The trim bench's nominal steps staye
 
 The start-up bench reads edge times against 2 us, and it now takes the search deck's truncation
 (trtol=7). At tt (``signoff sim signoff/thevix.toml startup --corner tt``) the first edge after EN
-moved from 0.489 to 0.489 us, the restart after test from 0.214 to 0.214 us, and the CPU time from
+stayed at 0.489 us (0.4891 and 0.4885 us), the restart after test at 0.214 us, and the CPU time went from
 263 s (trtol=1, unit-instance DAC) to 122 s.
 
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at

@@ -88,7 +88,7 @@ VDD, so FLAG must read high, which shows that the checker is powered and can fla
 4. TEST and CHK_EN low, the trim search, then a frequency check at the searched code.
 
 The benches hold these reads: `failsafe` (step 1 and a lost bias), `bist` (steps 2 and 3 on the
-fault-free circuit, read 2.9 us after test entry and 3 us after the phase change) and `faultscan`
+fault-free circuit, read 1.9 us after test entry and 2 us after the phase change) and `faultscan`
 (the coverage of steps 2 and 3).
 
 ## Getting started
