@@ -431,8 +431,9 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 410 (55.6%)
      - 98
 
-The same scan gives 56.9% at ss_cold and 57.0% at ff_hot. The ceiling is set by the 98 gate and
-capacitor opens, the 37 segment shorts and the opens of the 16 logic test loads, which no DC level
+The same scan gives 56.5% at ss_cold and 57.2% at ff_hot, and 56.8% at sf and 57.0% at fs. The
+ceiling is set by the 98 gate and capacitor opens, the 57 segment shorts and the opens of the 16
+logic test loads, which no DC level
 can show, and by the devices whose gates no phase changes: each comparator's tail and gain-stage
 source (PB), its threshold input (VTH) and its disable pull-up (EN), the latch's EN devices
 (``xrst_pa``, ``xrst_na``, ``xqbn_pb``, ``xqbn_nb``) and the decode's TEST devices (``xtan_pa``,
