@@ -166,15 +166,18 @@ def control(faults, inserted, probes, step=10e-9):
         return [f"echo fault_begin {label}", "destroy all", "op", printed, f"echo fault_end {label}"]
 
     # a zero step turns off ngspice's own fallback to a transient, so a failed operating point shows
-    lines = [f"optran 1 1 1 0 {step:g} 0"]
-    lines += solve(REFERENCE)
+    return [f"optran 1 1 1 0 {step:g} 0"] + _each_fault(faults, inserted, solve)
+
+
+def _each_fault(faults, inserted, solve):
+    """The circuit as drawn, each fault in turn with its element at the fault value, then the circuit again."""
+    lines = solve(REFERENCE)
     for index, fault in enumerate(faults):
         name = inserted.element(fault).spice_name
         lines.append(f"alter {name} = {fault.ohms:g}")
         lines += solve(index)
         lines.append(f"alter {name} = {fault.idle_ohms:g}")
-    lines += solve(REFERENCE)
-    return lines
+    return lines + solve(REFERENCE)
 
 
 def transient_control(faults, inserted, probes, flag, settle, window, step=10e-9):
@@ -196,14 +199,7 @@ def transient_control(faults, inserted, probes, flag, settle, window, step=10e-9
         lines += ['echo "flag_low = $&flag_low"', 'echo "flag_high = $&flag_high"', f"echo fault_end {label}"]
         return lines
 
-    lines = solve(REFERENCE)
-    for index, fault in enumerate(faults):
-        name = inserted.element(fault).spice_name
-        lines.append(f"alter {name} = {fault.ohms:g}")
-        lines += solve(index)
-        lines.append(f"alter {name} = {fault.idle_ohms:g}")
-    lines += solve(REFERENCE)
-    return lines
+    return _each_fault(faults, inserted, solve)
 
 
 @dataclasses.dataclass
