@@ -17,7 +17,7 @@ FLAG = "flag"
 STEERING = ("xsteer_a", "xsteer_b")
 
 # the same split at every corner, so each run takes the same sessions
-SESSIONS = 8
+SESSIONS = 16
 WORKERS = 2
 
 # test phases, by the level of the PHASE pin

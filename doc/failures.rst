@@ -541,6 +541,11 @@ present unit, a time constant of 71 ns, and 100 pF with the same 92 uS for the s
 the first edge cannot come within 2 us. A segmented DAC with unary upper bits, the next attempt
 named under attempt 1, is not open, because the specification names a binary-weighted DAC.
 
+With the groups written as ``m=`` copies of the unit, each group draws one mismatch value for its
+whole area, so the draws of the 10 seeds changed while their spread did not. The CI run of commit
+994ac7d gives largest steps of 0.991% at tt, 0.985% at ss_cold and 0.992% at ff_hot, smallest
+steps of 0.345 to 0.365%, and a trimmed error bound of at most 0.495%.
+
 The row is out of reach by area and stays open in ``signoff/pending``. The trim bench prints
 ``trimmed_error_bound_pct`` beside the mismatch steps: the largest trimmed-frequency error that the
 worst step leaves when the search keeps the nearer of two codes, (sqrt(1 + s/100) - 1) x 100 for a
@@ -651,6 +656,14 @@ The start-up bench reads edge times against 2 us, and it now takes the search de
 (trtol=7). At tt (``signoff sim signoff/thevix.toml startup --corner tt``) the first edge after EN
 stayed at 0.489 us (0.4891 and 0.4885 us), the restart after test at 0.214 us, and the CPU time went from
 263 s (trtol=1, unit-instance DAC) to 122 s.
+
+``.ci/run`` on a clean clone of commit 994ac7d, with an empty HOME on 8 cores, passed (SIGNOFF OPEN
+with every failure listed) in 37 min 39 s and 173.0 CPU-minutes, while other simulations shared
+the machine. Its three search runs started 12.6 min into the run and each took about 28 min of
+CPU, against 21.7 min for the same deck alone at tt. The search bench is now listed first so that
+it starts first, the oscillator runs of the trim and drift benches take trtol=7 (at tt, code 0 and
+63, 0.03% and 0.06% above the trtol=1 frequencies, for 18.4 and 21.7 s of CPU against 27.3 and
+32.1 s), and the fault scan runs in 16 sessions.
 
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
 ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.
