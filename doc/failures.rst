@@ -661,9 +661,15 @@ stayed at 0.489 us (0.4891 and 0.4885 us), the restart after test at 0.214 us, a
 with every failure listed) in 37 min 39 s and 173.0 CPU-minutes, while other simulations shared
 the machine. Its three search runs started 12.6 min into the run and each took about 28 min of
 CPU, against 21.7 min for the same deck alone at tt. The search bench is now listed first so that
-it starts first, the oscillator runs of the trim and drift benches take trtol=7 (at tt, code 0 and
-63, 0.03% and 0.06% above the trtol=1 frequencies, for 18.4 and 21.7 s of CPU against 27.3 and
-32.1 s), and the fault scan runs in 16 sessions.
+it starts first, though the runs are queued in the order of the specification's rows, and the
+fault scan runs in 16 sessions. The oscillator runs of the trim and drift benches were tried at
+trtol=7. At tt it put code 0 and 63 only 0.03% and 0.06% above the trtol=1 frequencies, for 18.4
+and 21.7 s of CPU against 27.3 and 32.1 s, but the CI run of commit 396e450 showed it lifting the
+frequency at ff_hot by about 0.7% (code 0 at 7.582 MHz against 7.530 MHz), which took the reach
+past 8 MHz there from 5.88% to 5.23%. The oscillator runs are back at trtol=1. That run passed
+in 33 min 57 s and 157.2 CPU-minutes, with another simulation on the machine throughout, so
+CI stays above its 30 min and 150 CPU-minute budget. The three search runs, about 27 min of CPU
+each under that load and queued behind the other rows, set both figures.
 
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
 ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.

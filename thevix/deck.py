@@ -17,11 +17,13 @@ SOURCE_OHMS = 500
 EDGE = 200e-12
 
 # transient settings of the oscillator runs
-# trtol=7 with a 1 ns ceiling puts the period within about 0.06% of a trtol=1 run, which is within
-# about 0.01% of a 20 ps fixed-step run, for a third less CPU (doc/failures.rst, CPU time of the benches)
+# trtol=1 tightens the step at each comparator edge, so a 1 ns ceiling keeps the period within
+# about 0.01% of a 20 ps fixed-step run at a sixteenth of the time
 TRAN_STEP = "1n"
-TRAN_OPTIONS = ".options trtol=7"
-COARSE_OPTIONS = TRAN_OPTIONS
+TRAN_OPTIONS = ".options trtol=1"
+# benches that read a count or an edge time, not a period, take a looser truncation error
+# (doc/failures.rst, CPU time of the benches)
+COARSE_OPTIONS = ".options trtol=7"
 # the search bench runs the whole macro for 140 us and resolves one count in 128, so its ceiling is
 # 2 ns (doc/failures.rst, Search deck)
 SEARCH_STEP = "2n"
