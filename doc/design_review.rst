@@ -186,7 +186,7 @@ faults that CI does not run.
        spreads by about 25 mV over mismatch.
      - serious
      - The scan prints, beside the coverage, the share of faults that land at least 25 mV outside
-       the window (54.0% at tt). The feeds of the loaded ramp's comparator became 50 kohm sinks, so
+       the window (55.6% at tt). The feeds of the loaded ramp's comparator became 50 kohm sinks, so
        a flipped comparator pulls the node far below the window.
      - ``faultscan`` bench (``margin_coverage_pct``)
    * - 21

@@ -596,45 +596,46 @@ Search deck
 -----------
 
 The search bench runs the whole macro with the trim logic for the length of a 32-cycle search, and
-it was the largest CPU item of CI. The deck now saves only CLK, DONE, the code outputs and VDD,
-where it kept every node (about 2.7 GB a run). At tt, with the unit-instance DAC of the time
-(``signoff sim signoff/thevix.toml search --corner tt``):
+it is the largest CPU item of CI. The deck now saves only CLK, DONE, the code outputs and VDD,
+where it kept every node, which took the largest memory of a run from 2.7 GB to 0.37 GB. At tt,
+with the unit-instance DAC, the 36-segment test load and a 150 us stop
+(``signoff sim signoff/thevix.toml search --corner tt -j 1``):
 
 .. list-table::
    :header-rows: 1
 
-   * - Step ceiling and truncation
+   * - Step ceiling
      - Code after DONE
      - Frequency error after DONE
      - Timepoints
      - CPU time
-   * - 1 ns, trtol=1
+   * - 1 ns
      - 35
      - -0.148%
      -
-     - 2458 s
-   * - 2 ns, trtol=1
+     - 41.0 min
+   * - 2 ns
      - 35
      - -0.099%
      - 252,375
-     - 2142 s
-   * - 4 ns, trtol=1
+     - 35.7 min
+   * - 4 ns
      - 36
      - +0.677%
      -
-     - 2132 s
-   * - 2 ns, trtol=7
-     - 34
-     - -0.382%
-     - 250,506
-     - 1819 s
+     - 35.5 min
 
-The number of timepoints hardly moves with either setting, because the edges of the ramps, latch
-and logic set the step. A 4 ns ceiling moved the count across a decision, and so did the looser
-truncation at 2 ns, one code either way from the 1 ns run and well inside the 3% of the function
-rows. The deck runs at 2 ns with trtol=7, and its transient is shorter: TRIM_START rises at 2 us
-instead of 3 us, and the run stops 7 us after DONE instead of 15 us, since DONE rises 135 us after
-TRIM_START at tt and ss_cold and CLK is counted from 1 us after DONE.
+A repeat of the 1 ns and 2 ns runs took 32.8 and 31.8 min, so single CPU times on the shared
+machine vary by up to 20%. The edges of the ramps, latch and logic set most time steps, and a 4 ns
+ceiling moved the count across a decision. The deck runs at 2 ns. ngspice holds trtol at 1 in any
+deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the
+``trtol=7`` line of the search deck has no effect. ``set xtrtol=7`` does loosen it, and cut the CPU
+at tt from 26.5 to 9.1 min, but the search then chose code 33 and read CLK about 1.2% fast, so it
+is not used. DONE rises 138.0 us into the run at tt, ss_cold and ff_hot alike. TRIM_START now
+rises at 2 us instead of 3 us, and the run stops at 142 us, 4 us after DONE, since CLK is counted
+from 1 us after DONE (a stop at 145 us instead of 150 us moved the figure by under 0.003 points).
+With the DAC groups as ``m=`` copies and the 57-segment load, the deck took 21.7 min of CPU at tt
+(code 35, +0.397%) and 20.4 min at ff_hot (code 7, -0.378%) when run alone.
 
 CPU time of the benches
 -----------------------
@@ -669,7 +670,8 @@ frequency at ff_hot by about 0.7% (code 0 at 7.582 MHz against 7.530 MHz), which
 past 8 MHz there from 5.88% to 5.23%. The oscillator runs are back at trtol=1. That run passed
 in 33 min 57 s and 157.2 CPU-minutes, with another simulation on the machine throughout, so
 CI stays above its 30 min and 150 CPU-minute budget. The three search runs, about 27 min of CPU
-each under that load and queued behind the other rows, set both figures.
+each under that load and queued behind the other rows, set both figures. The run of commit
+9888ba3, alone on the machine, passed in 31 min 32 s and 151.8 CPU-minutes, still just over both.
 
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
 ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.

@@ -21,8 +21,8 @@ EDGE = 200e-12
 # about 0.01% of a 20 ps fixed-step run at a sixteenth of the time
 TRAN_STEP = "1n"
 TRAN_OPTIONS = ".options trtol=1"
-# benches that read a count or an edge time, not a period, take a looser truncation error
-# (doc/failures.rst, CPU time of the benches)
+# benches that read an edge time, not a period, take a looser truncation error; ngspice holds trtol
+# at 1 in decks with XSPICE devices, so in the search deck this line has no effect
 COARSE_OPTIONS = ".options trtol=7"
 # the search bench runs the whole macro for 140 us and resolves one count in 128, so its ceiling is
 # 2 ns (doc/failures.rst, Search deck)
