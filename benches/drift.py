@@ -25,6 +25,7 @@ def main():
     cli.emit("f_trim_mhz", reference / 1e6)
     cli.emit("f_mhz", moved / 1e6)
     cli.emit("drift_pct", 100.0 * (moved / reference - 1.0))
+    cli.cpu_note()
     return 0
 
 

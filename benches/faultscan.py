@@ -18,7 +18,8 @@ STEERING = ("xsteer_a", "xsteer_b")
 
 # the same split at every corner, so each run takes the same sessions
 SESSIONS = 16
-WORKERS = 2
+# one process a signoff slot, so the scan does not slow the search runs beside it
+WORKERS = 1
 
 # test phases, by the level of the PHASE pin
 PHASES = (0, 1)

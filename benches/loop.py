@@ -121,6 +121,7 @@ def main():
     time, (string, charge) = spice.read_wrdata(folder / "enable.txt", 2)
     cli.emit("string_settle_us", waveform.settle_time(time, string, EN_AT, SETTLE_BAND) * 1e6)
     cli.emit("charge_settle_us", waveform.settle_time(time, -charge, EN_AT, SETTLE_BAND) * 1e6)
+    cli.cpu_note()
     return 0
 
 

@@ -12,9 +12,9 @@ from thevix import cli, deck, spice, waveform  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 8e6
 REFCLK_HZ = 2e6
-START_AT = 2e-6
-# DONE rises 135 us after TRIM_START at tt and ss_cold, and CLK is counted from 1 us after DONE
-STOP = 142e-6
+START_AT = 1e-6
+# DONE rises 135 us after TRIM_START at every corner, and CLK is counted from 1 us after DONE
+STOP = 140e-6
 TRIM_IN = 32
 
 
@@ -85,6 +85,7 @@ def main():
     cli.emit("trim_code", code)
     cli.emit("freq_mhz", frequency / 1e6)
     cli.emit("freq_error_pct", 100.0 * (frequency / TARGET_HZ - 1.0))
+    cli.cpu_note()
     return 0
 
 

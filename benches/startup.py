@@ -77,6 +77,7 @@ def main():
     cli.emit("test_exit_edge_us", max(test_edge, test_b_edge) * 1e6)
     cli.emit("first_edge_us", max(enable_edge, ramp_edge) * 1e6)
     cli.emit("bias_settle_us", max(enable_settle, ramp_settle) * 1e6)
+    cli.cpu_note()
     return 0
 
 

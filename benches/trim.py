@@ -84,6 +84,7 @@ def main():
 
     # the search keeps the nearer of the two codes about the target
     cli.emit("trimmed_error_bound_pct", trim.error_bound_pct(sampled))
+    cli.cpu_note()
     return 0
 
 

@@ -154,7 +154,7 @@ class Setup:
         return ""
 
 
-def clock_run(monkeypatch, start_hz, final_hz, switch=1.2e-6):
+def clock_run(monkeypatch, start_hz, final_hz, switch=1.0e-6):
     """A fake ngspice run whose CLK runs at start_hz, then at final_hz from switch on."""
     def run(deck, folder, name):
         time = np.arange(0.0, oscillator.STOP + 1e-12, 0.5e-9)
@@ -172,7 +172,7 @@ def test_frequency_after_the_start(tmp_path, monkeypatch):
 
 
 def test_frequency_too_slow_to_count(tmp_path, monkeypatch):
-    # about four periods from 1.5 to 3 us
+    # about three periods from 1.2 to 2.5 us
     clock_run(monkeypatch, 2.7e6, 2.7e6)
     with pytest.raises(waveform.MeasureError, match="periods from"):
         oscillator.frequency(Setup(), 32, tmp_path)

@@ -1,7 +1,11 @@
+import re
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
-from thevix import spice
+from thevix import cli, spice
 from thevix.spice import SimulationError
 
 
@@ -52,3 +56,12 @@ def test_run_fails_on_error(tmp_path):
     deck = "broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_cpu_note_counts_finished_children(capsys):
+    cli.cpu_note()
+    before = float(re.fullmatch(r"ngspice CPU time ([0-9.]+) s\n", capsys.readouterr().err).group(1))
+    subprocess.run([sys.executable, "-c", "sum(range(2 * 10 ** 7))"], check=True)
+    cli.cpu_note()
+    after = float(re.fullmatch(r"ngspice CPU time ([0-9.]+) s\n", capsys.readouterr().err).group(1))
+    assert after - before >= 0.1

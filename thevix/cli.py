@@ -1,6 +1,7 @@
 """Shared entry of the command benches: run under signoff, or standalone for a make target."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -43,3 +44,9 @@ def setup(description, default_temp=27.0, default_vdd=1.8, seeds=False, codes=Fa
 
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_note():
+    """CPU time of every simulator run so far, on stderr beside the figures."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr, flush=True)

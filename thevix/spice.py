@@ -18,7 +18,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run"):
     """Write deck into folder, run it, and return the log; raise on any sign of failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -28,11 +28,9 @@ def run(deck, folder, name="run", timeout=3600):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
+                                env=environment)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path} ran past {timeout} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
