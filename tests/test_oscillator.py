@@ -172,7 +172,7 @@ def test_frequency_after_the_start(tmp_path, monkeypatch):
 
 
 def test_frequency_too_slow_to_count(tmp_path, monkeypatch):
-    # about three periods from 1.2 to 2.5 us
+    # about four periods from 1.2 to 2.7 us
     clock_run(monkeypatch, 2.7e6, 2.7e6)
     with pytest.raises(waveform.MeasureError, match="periods from"):
         oscillator.frequency(Setup(), 32, tmp_path)

@@ -7,10 +7,10 @@ import numpy as np
 from thevix import deck, spice, waveform
 
 TARGET_HZ = 8e6
-# periods from 1.2 to 2.5 us, six or more down to 5 MHz; the bias still creeps by up to 0.02% before
+# periods from 1.2 to 2.7 us, six or more down to 5 MHz; the bias still creeps by up to 0.02% before
 # 1.2 us at ss and 85 C
 SETTLE = 1.2e-6
-STOP = 2.5e-6
+STOP = 2.7e-6
 MIN_CYCLES = 6
 
 # codes and the unit counts of the ratio DAC's fixed parts (cells/thevix_dac.spice)
