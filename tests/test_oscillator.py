@@ -171,6 +171,12 @@ def test_frequency_after_the_start(tmp_path, monkeypatch):
     assert oscillator.frequency(Setup(), 32, tmp_path) == pytest.approx(8e6, rel=1e-5)
 
 
+def test_frequency_at_the_slowest_code(tmp_path, monkeypatch):
+    # code 0 runs near 5.1 MHz at ss_cold, and must still give six periods
+    clock_run(monkeypatch, 5e6, 5e6)
+    assert oscillator.frequency(Setup(), 0, tmp_path) == pytest.approx(5e6, rel=1e-5)
+
+
 def test_frequency_too_slow_to_count(tmp_path, monkeypatch):
     # about four periods from 1.2 to 2.7 us
     clock_run(monkeypatch, 2.7e6, 2.7e6)
