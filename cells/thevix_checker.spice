@@ -46,6 +46,7 @@ xlsrc pass_low PB vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xlfail pass_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=470
 
 * high comparator, pass_high high when sense < vh
+* sized as the low comparator, for the same offset and fail-safe pull-down
 xhtail htail PB vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhinp hdiode sense htail vddc sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xhinn hout vh htail vddc sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -7,6 +7,7 @@ xenp en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xenn en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * op-amp bias, fed through a resistor so it has no zero-current state
+* four 200 kohm segments, about 1.4 uA into the bias diode at tt
 xbias_switch bias_top en_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrbias1 bias_top bias_1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xrbias2 bias_1 bias_2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
