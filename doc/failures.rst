@@ -681,39 +681,49 @@ ceiling in use read CLK 0.017 to 0.030% fast. A looser truncation through xtrtol
 at 2 ns, 3 at 1.5 ns, 5 and 7 at 1 ns). The same
 12 us without the trim logic, and so at trtol=7, took a third of the CPU, with as many steps as the
 xtrtol=7 run. The cost therefore lies in the steps that trtol=1 takes at each edge of the ramps,
-comparators, latch and kit cells, not in the co-simulation. ngspice's ``bypass`` option took the
-whole search at tt from about 19 to 15.4 min of CPU at the same code, but it moved the trim bench's
+comparators, latch and kit cells, not in the co-simulation. ngspice's ``bypass`` option ran the
+whole search at tt (142 us) in 15.4 min of CPU at the same code, against 18.8 min for the 140 us
+deck without it, but it moved the trim bench's
 oscillator runs by up to 0.18% (code 35 at 8.0143 against 8.0287 MHz) and the fault scan's
 coverage at tt from 56.5 to 59.6%, as some faults settled at other operating points. Neither
 setting is used.
 
-Every operating point of the fault scan passes through ngspice's dynamic gmin stepping, about 650
-iterations each (one session at tt, 84 solutions in 31 s of CPU). Newton iterations before the
-stepping, true gmin stepping in five steps and source stepping all took more iterations. Node sets
-from the fault-free solution cut the session from 69,000 to 21,000 iterations, but one fault in it
-then settled at another operating point and no longer raised the flag, so every fault is still
-solved from the start.
+Every operating point of the fault scan passes through ngspice's dynamic gmin stepping, 666
+iterations for the median solution and 811 on average (one session at tt, 85 solutions in 31 s of
+CPU). Newton iterations before the stepping, true gmin stepping in five steps and source stepping
+all took more iterations. Node sets from the fault-free solution cut the median to 13 and the
+session from 69,000 to 21,000 iterations, but one fault in it then settled at another operating
+point and no longer raised the flag, so every fault is still solved from the start.
 
-The oscillator runs of the trim and drift benches now read the periods from 1.2 to 2.5 us, where
-they read from 1.5 to 3 us. On the 27 oscillator waveforms of the CI run of commit 9888ba3 (all
-three corners, the trim codes and the drift points) the shorter window moved the frequency by at
-most 0.0045%, while a window from 1.0 us moved it by up to 0.019%, at ss and 85 C, where the bias
-still creeps. At tt (``signoff sim signoff/thevix.toml BENCH --corner tt -j 1``) the trim bench took
+The oscillator runs of the trim and drift benches were cut to read the periods from 1.2 to 2.5 us,
+where they read from 1.5 to 3 us. On the 27 oscillator waveforms of the CI run of commit 9888ba3
+(all three corners, the trim codes and the drift points) windows from 1.2 us to 2.2 or 2.4 us moved
+the frequency by at most 0.0045%, while a window from 1.0 us moved it by up to 0.019%, at ss and
+85 C, where the bias still creeps. At tt (``signoff sim signoff/thevix.toml BENCH --corner tt -j 1``) the trim bench took
 179 s of CPU and the drift bench 232 s for its four points, with the same code and every figure
 within 0.003 points. TRIM_START now rises at 1 us and the search stops at 140 us, 3 us after the
 count of CLK begins, which took 1126 s at tt (code 35, +0.403%). The fault scan runs one session at
 a time in its slot, where three scans of two processes each shared the cores with the three search
 runs. At tt it took 812 s with the same figures (56.5%, four faults run as transients).
 
+A 1.3 us window holds 6.6 periods of code 0 at ss_cold (5.10 MHz), so it could count only five
+whole periods against the six that the measurement requires, depending on where the edges fall.
+The runs now stop at 2.7 us, so that 1.5 us holds six whole periods down to 5 MHz, as it did
+before, and a test runs a 5 MHz clock through the measurement.
+
 ``.ci/run`` on a clean clone of commit 86a28af, with an empty HOME on 8 cores and no other
 simulation on the machine, passed (SIGNOFF OPEN with every failure listed) in 23 min 35 s and
 122.0 CPU-minutes. The three search runs started 4.4 min into the signoff run, where they had
-started at 6.1 min, and each took 19.0 min of CPU, against about 25 min in the run of 9888ba3,
-when three two-process fault scans shared the cores with them. The searches chose code 35 at tt
+started at 6.1 min, and each took 19.0 min of CPU. In the run of 9888ba3, when three two-process
+fault scans shared the cores with them, they ran for 24 to 25 min. The searches chose code 35 at tt
 (+0.403%), 57 at ss_cold (-0.261%) and 8 at ff_hot (+0.446%). At ff_hot codes 7 and 8 lie 0.36%
 below and 0.45% above 8 MHz, 127.5 and 128.6 counts in a 32-cycle window, so the whole counts
 that the final comparison reads depend on where the windows fall against CLK. Moving TRIM_START by
 1 us moved them, and the comparison now keeps code 8 where it kept code 7.
+
+The run of commit 960f009, with the 2.7 us stop, passed on a clean clone in a temporary folder
+with an empty HOME in 23 min 25 s and 121.2 CPU-minutes, with the same codes as the run of
+86a28af and the trim and drift figures within 0.004 points of it.
 
 The converter's and DAC's faults are scanned at the typical process only. Without them the scan at
 ff_hot took 514 s of CPU against 768 s, with the core's figures unchanged.

@@ -27,8 +27,8 @@ still and a power-gated window checker reads one DC node.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 86a28af (2026-12-25, verdict SIGNOFF OPEN,
-23 min 35 s on 8 cores, 122.0 CPU-minutes), copied from that run's `build/signoff/thevix/spec/table.md`
+Figures from `.ci/run` on a clean clone of commit 960f009 (2026-12-25, verdict SIGNOFF OPEN,
+23 min 25 s on 8 cores, 121.2 CPU-minutes), copied from that run's `build/signoff/thevix/spec/table.md`
 with a Source column added. Every figure comes from transistor-level simulation of the schematic;
 no model and no extracted layout exist yet, so the two rows that the specification binds to the
 extracted core are met on the schematic only. Rows marked missed or not measured stand in
@@ -38,13 +38,13 @@ the DAC's coverage as extra figures, 43.1% and 26.2%, read in phase a only.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Trimmed frequency at the model's chosen code, 1.8 V, 27 C, extracted core | at least 7.92, at most 8.08 | 8.0288 | MHz | tt temp=27 vdd=1.8 | 7.9713 | 8.0288 | met on the schematic | schematic |
-| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | -1.1379 | % | ss_cold temp=-40 vdd=1.62 | -1.1379 | 0.26269 | met on the schematic | schematic |
-| Drift after trim, stretch goal | at least -2, at most 2 | -1.1379 | % | ss_cold temp=-40 vdd=1.62 | -1.1379 | 0.26269 | met on the schematic (stretch) | schematic |
+| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | -1.1375 | % | ss_cold temp=-40 vdd=1.62 | -1.1375 | 0.26293 | met on the schematic | schematic |
+| Drift after trim, stretch goal | at least -2, at most 2 | -1.1375 | % | ss_cold temp=-40 vdd=1.62 | -1.1375 | 0.26293 | met on the schematic (stretch) | schematic |
 | Trim range below mid-code, (1 - f(0)/f(32)) x 100 | at least 20 | 22.741 | % | ff_hot temp=27 vdd=1.8 | 22.741 | 22.762 | met on the schematic | schematic |
-| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 28.181 | % | ff_hot temp=27 vdd=1.8 | 28.181 | 28.234 | met on the schematic | schematic |
-| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 5.8738 | % | ss_cold temp=27 vdd=1.8 | 5.8738 | 24.325 | met on the schematic | schematic |
-| Smallest frequency step between adjacent codes | at least 0 | 0.80037 | % | ff_hot temp=27 vdd=1.8 | 0.80037 | 0.8013 | met on the schematic | schematic |
-| Largest frequency step between adjacent codes | at most 0.9 | 0.81735 | % | tt temp=27 vdd=1.8 | 0.81622 | 0.81735 | met on the schematic | schematic |
+| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 28.181 | % | ff_hot temp=27 vdd=1.8 | 28.181 | 28.232 | met on the schematic | schematic |
+| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 5.8723 | % | ss_cold temp=27 vdd=1.8 | 5.8723 | 24.324 | met on the schematic | schematic |
+| Smallest frequency step between adjacent codes | at least 0 | 0.80036 | % | ff_hot temp=27 vdd=1.8 | 0.80036 | 0.80129 | met on the schematic | schematic |
+| Largest frequency step between adjacent codes | at most 0.9 | 0.81734 | % | tt temp=27 vdd=1.8 | 0.81622 | 0.81734 | met on the schematic | schematic |
 | Supply current, oscillating at the highest code, checker off, logic idle | at most 140 | 124.48 | uA | tt | 124.48 | 124.48 | met on the schematic | schematic |
 | Time from enable to the first edge whose period is within 2% of the final period | at most 2 | 0.52443 | us | ff_hot | 0.48854 | 0.52443 | met on the schematic | schematic |
 | Time for the self-biased reference current to settle within 1% of its final value, from enable and from a supply ramp | at most 2 | 0.35696 | us | ss_cold | 0.15225 | 0.35696 | met on the schematic | schematic |
@@ -62,8 +62,8 @@ the DAC's coverage as extra figures, 43.1% and 26.2%, read in phase a only.
 | Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | none, not built yet |
 | Routing and design-rule violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured | none, not built yet |
 | Time from TEST falling to the first edge whose period is within 2% of final | at most 2 | 0.25605 | us | ss_cold | 0.16782 | 0.25605 | met on the schematic | schematic |
-| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.34555 | % | ff_hot temp=27 vdd=1.8 | 0.34555 | 0.36506 | met on the schematic | schematic |
-| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 0.9919 | % | ff_hot temp=27 vdd=1.8 | 0.98464 | 0.9919 | missed on the schematic | schematic |
+| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.34554 | % | ff_hot temp=27 vdd=1.8 | 0.34554 | 0.36505 | met on the schematic | schematic |
+| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 0.9919 | % | ff_hot temp=27 vdd=1.8 | 0.98461 | 0.9919 | missed on the schematic | schematic |
 | Self-test flag with PB shorted to VDD, as by a comparator tail's gate-source short | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | Self-test flag with EN low and TEST and CHK_EN high, the tester's read that the checker can flag | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 
