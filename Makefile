@@ -6,6 +6,10 @@ SEEDS ?= 30
 TEMPS ?= -40 27 85
 PYTHON ?= python3
 BUILD := build/make
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := thevix_comparator thevix_latch thevix_core
+CELLS ?=
 
 .PHONY: all test rtl osc trim drift faultscan bist signoff signoff-tt layout extract datasheet clean
 
@@ -47,8 +51,19 @@ signoff: rtl
 signoff-tt: rtl
 	set -e; for bench in $(BENCHES); do signoff sim signoff/thevix.toml $$bench --corner tt; done
 
-layout extract datasheet:
-	@echo "make $@: not built yet; the drawn core, its extraction and the datasheet are listed in signoff/pending" >&2
+# layout of the core's cells under build/layout, drawn by Magic with the kit's device generators
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && CELLS="$(CELLS)" $(MAGIC) ../../layout/build.tcl </dev/null
+	for cell in $(or $(CELLS),$(DRAWN)); do test -s build/layout/$$cell.gds || exit 1; done
+
+extract: layout
+	cd build/layout && CELL=thevix_core $(MAGIC) ../../layout/extract.tcl </dev/null
+	test -s build/layout/thevix_core.spice
+
+datasheet:
+	@echo "make $@: not built yet; the datasheet is listed in signoff/pending" >&2
 	@exit 1
 
 clean:

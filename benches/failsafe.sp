@@ -26,8 +26,8 @@ rcode5 code5_drive code5 500
 xvtoi vdd vss vref en pd pc pb vth thevix_vtoi
 xbuf0 code_low vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 xbuf5 code5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
-xdac vdd vss en pd pc d0 d0 d0 d0 d0 d5 sa_n sb_n rampa rampb thevix_dac
-xcore vdd vss en test phase pb vth rampa rampb sa_n sb_n clk tnode thevix_core
+xdac vdd vss en pd pc d0 d0 d0 d0 d0 d5 ichg thevix_dac
+xcore vdd vss en test phase pb vth ichg rampa rampb clk tnode thevix_core
 xchecker vdd vss vref chk pb tnode flag thevix_checker
 cpd pd vss 20f
 cvth vth vss 10f

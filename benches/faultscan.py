@@ -14,7 +14,6 @@ from thevix import cli, deck, faults, netlist, spice  # noqa: E402
 TOP = "thevix_analog"
 CODE = 32
 FLAG = "flag"
-STEERING = ("xsteer_a", "xsteer_b")
 
 # the same split at every corner, so each run takes the same sessions
 SESSIONS = 16
@@ -70,18 +69,12 @@ def plan(cells):
     devices = netlist.flatten(cells, TOP, PORTS)
     core, dac, vtoi, checker = (instance(cells, model) for model in
                                 ("thevix_core", "thevix_dac", "thevix_vtoi", "thevix_checker"))
-    steering = {f"{dac}.{name}" for name in STEERING}
-    paths = {device.path for device in devices}
-    missing = sorted(steering - paths)
-    if missing:
-        raise BenchError(f"no steering switch {missing[0]} in the DAC")
-
     # parallel copies of one unit share every net, so one copy carries the set's faults
     kept, _ = faults.parallel_representatives(devices)
     groups = {
-        "core": faults.fault_list(kept, "core", lambda path: path.startswith(core + ".") or path in steering),
+        "core": faults.fault_list(kept, "core", lambda path: path.startswith(core + ".")),
         "vtoi": faults.fault_list(kept, "vtoi", lambda path: path.startswith(vtoi + ".")),
-        "dac": faults.fault_list(kept, "dac", lambda path: path.startswith(dac + ".") and path not in steering),
+        "dac": faults.fault_list(kept, "dac", lambda path: path.startswith(dac + ".")),
     }
     for name, found in groups.items():
         if not found:

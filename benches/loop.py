@@ -49,9 +49,9 @@ def surroundings(code, en_at=None):
     text = "vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference()
     text += deck.pin("en", "en", "{vdd}", en_at)
     text += deck.code_pins(code)
-    text += "xdac vdd vss en pd pc code0 code1 code2 code3 code4 code5 sa_n sb_n rampa rampb thevix_dac\n"
-    text += "vsteer_a sa_n 0 0\nvsteer_b sb_n 0 {vdd}\n"
-    text += f"vramp_a rampa 0 {RAMP_HOLD}\nvramp_b rampb 0 {RAMP_HOLD}\n"
+    text += "xdac vdd vss en pd pc code0 code1 code2 code3 code4 code5 ichg thevix_dac\n"
+    text += deck.STEERING_LOAD + "\n"
+    text += f"vramp_a rampa 0 {RAMP_HOLD}\n"
     # comparator tails and gain-stage sources on PB, and their input gates on VTH
     for side in ("a", "b"):
         text += (f"xtail_{side} tail_{side} pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4"

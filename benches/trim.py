@@ -27,9 +27,9 @@ def dac_sweep_deck(setup, seed=None):
         lines.append(f"xbuf{bit} code{bit} vss vss vdd vdd d{bit} sky130_fd_sc_hd__buf_2")
 
     lines.append("xvtoi vdd vss vref en pd pc pb vth thevix_vtoi")
-    lines.append("xdac vdd vss en pd pc d0 d1 d2 d3 d4 d5 sa_n sb_n rampa rampb thevix_dac")
-    lines.append("vsteer_a sa_n 0 0\nvsteer_b sb_n 0 {vdd}")
-    lines.append(f"vramp_a rampa 0 {RAMP_HOLD}\nvramp_b rampb 0 {RAMP_HOLD}")
+    lines.append("xdac vdd vss en pd pc d0 d1 d2 d3 d4 d5 ichg thevix_dac")
+    lines.append(deck.STEERING_LOAD)
+    lines.append(f"vramp_a rampa 0 {RAMP_HOLD}")
     lines.append(".control\nset num_threads=1\ndc vcode 0 63 1\nwrdata ichg.txt i(vramp_a)\n.endc\n.end\n")
     return "\n".join(lines)
 

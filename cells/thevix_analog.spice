@@ -13,8 +13,8 @@ xbuf4 CODE4 VSS VSS VDD VDD d4 sky130_fd_sc_hd__buf_2
 xbuf5 CODE5 VSS VSS VDD VDD d5 sky130_fd_sc_hd__buf_2
 
 * trim dac and ramp core
-xdac VDD VSS EN pd pc d0 d1 d2 d3 d4 d5 sa_n sb_n rampa rampb thevix_dac
-xcore VDD VSS EN TEST PHASE pb vth rampa rampb sa_n sb_n CLK tnode thevix_core
+xdac VDD VSS EN pd pc d0 d1 d2 d3 d4 d5 ichg thevix_dac
+xcore VDD VSS EN TEST PHASE pb vth ichg rampa rampb CLK tnode thevix_core
 
 * self-test checker
 xchecker VDD VSS VREF CHK_EN pb tnode FLAG thevix_checker

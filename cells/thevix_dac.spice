@@ -1,5 +1,5 @@
 * 6-bit ratio trim dac
-.subckt thevix_dac VDD VSS EN PD PC D0 D1 D2 D3 D4 D5 SA_N SB_N OUTA OUTB n_out=210 n_ref=210
+.subckt thevix_dac VDD VSS EN PD PC D0 D1 D2 D3 D4 D5 OUT n_out=210 n_ref=210
 .param unit_w=0.42 unit_l=8
 
 * code complements
@@ -51,15 +51,10 @@ xto_ref5 ref_common D5 group5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 * cascodes, diode side closed through its cascode
 * pc diode's current density
 xcasc_ref PD PC ref_common VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-xcasc_out output PC out_common VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+xcasc_out OUT PC out_common VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 xpc_off PC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ramp steering
-* low-vt, the source sits near 1 V at ss_cold
-xsteer_a OUTA SA_N output VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsteer_b OUTB SB_N output VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire
 cpd PD VSS 20f
-cout output VSS 5f
+cout OUT VSS 5f
 .ends thevix_dac

@@ -1,5 +1,5 @@
-* ramp latch, discharge and steering drive, clock buffer, test mode
-.subckt thevix_latch VDD VSS EN TEST PHASE CMPA CMPB RAMPA RAMPB SA_N SB_N CLK TNODE
+* ramp latch, discharge and steering switches with their drive, clock buffer, test mode
+.subckt thevix_latch VDD VSS EN TEST PHASE CMPA CMPB ICHG RAMPA RAMPB CLK TNODE
 
 * test phase decode
 * phase a holds the latch reset and loads ramp a, phase b holds it set and loads ramp b
@@ -61,27 +61,32 @@ xq_nm q_foot testb_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.
 
 * switch drive
 * q and qb are both low during a change, so both ramps are held discharged and both steered
-* qbn drives SB_N and a nor, so it is a little above minimum (1 um pmos), the nand's series nmos as wide
-* as its pmos; SA_N and SB_N are minimum inverters, SA_N taken from the clock buffer's first stage
+* qbn drives sb_n and a nor, so it is a little above minimum (1 um pmos), the nand's series nmos as wide
+* as its pmos; sa_n and sb_n are minimum inverters, sa_n taken from the clock buffer's first stage
 xqbn_pa qbn qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_pb qbn EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_na qbn qb qbn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn_nb qbn_mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa_p SA_N clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsa_n SA_N clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsb_p SB_N qbn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsb_n SB_N qbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsa_p sa_n clk_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsa_n sa_n clk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb_p sb_n qbn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb_n sb_n qbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * discharge drive, off for the idle ramp in each test phase
 * nor gates of a minimum nmos pair and two series pmos at four times its width, into one 1 um gate each
-xdisa_pa disa_mid SB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisa_pa disa_mid sb_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdisa_pb disa testb disa_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdisa_na disa SB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdisa_na disa sb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdisa_nb disa testb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdisb_pa disb_mid SA_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdisb_pa disb_mid sa_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdisb_pb disb testa disb_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdisb_na disb SA_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdisb_na disb sa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdisb_nb disb testa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ramp steering from the dac's output
+* low-vt, the source sits near 1 V at ss_cold
+xsteer_a RAMPA sa_n ICHG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsteer_b RAMPB sb_n ICHG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * discharge switches, 1 pF to a few mV well inside a half period
 xdis_a RAMPA disa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -203,15 +208,8 @@ xhold_q q phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
 xhold_disa disa VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
 xhold_disb disb VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
 xhold_qbn qbn phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_sa_n SA_N phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_sb_n SB_N PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_sa_n sa_n phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+xhold_sb_n sb_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
 xhold_clk_n clk_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
 xhold_clk CLK phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-
-* wire
-cq q VSS 2f
-cqb qb VSS 2f
-cdisa disa VSS 3f
-cdisb disb VSS 3f
-cqbn qbn VSS 3f
 .ends thevix_latch

@@ -31,7 +31,7 @@ def test_bad_arguments_stop_cleanly(arguments, output, message):
     assert (BUILD / output).exists() == before
 
 
-@pytest.mark.parametrize("target", ["layout", "extract", "datasheet"])
+@pytest.mark.parametrize("target", ["datasheet"])
 def test_parts_not_built_yet_say_so(target):
     result = make(target)
     assert result.returncode != 0

@@ -28,6 +28,10 @@ COARSE_OPTIONS = ".options trtol=7"
 # 2 ns (doc/failures.rst, Search deck)
 SEARCH_STEP = "2n"
 
+# the DAC's load in block runs: the core's steering switch to ramp a, closed
+STEERING_LOAD = ("xsteer_a rampa 0 ichg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58"
+                 " ps=4.58")
+
 
 class DeckError(RuntimeError):
     pass

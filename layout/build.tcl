@@ -1,0 +1,36 @@
+# draws the core's cells into the working folder, one GDS each
+# CELLS (environment) narrows the cells written; a cell's blocks are drawn with it
+set here [file dirname [info script]]
+set needs {thevix_comparator {} thevix_latch {} thevix_core {thevix_comparator thevix_latch}}
+set written [dict keys $needs]
+if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
+    set written $env(CELLS)
+}
+
+# a script error must fail the make target, so leave magic with a code
+if {[catch {
+    source [file join $here common.tcl]
+    drc off
+    snap internal
+    set drawn {}
+    foreach cell $written {
+        if {![dict exists $needs $cell]} {
+            error "no drawn cell $cell"
+        }
+        foreach block [concat [dict get $needs $cell] $cell] {
+            if {$block ni $drawn} {
+                source [file join $here $block.tcl]
+                $block
+                lappend drawn $block
+            }
+        }
+    }
+    foreach cell $written {
+        load $cell
+        gds write $cell.gds
+    }
+} message]} {
+    puts stderr "error: $message"
+    exit 1
+}
+quit -noprompt
