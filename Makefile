@@ -10,8 +10,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := thevix_comparator thevix_latch thevix_core
 CELLS ?=
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all test rtl osc trim drift faultscan bist signoff signoff-tt layout extract datasheet clean
+.PHONY: all test rtl osc trim drift faultscan bist signoff signoff-tt layout extract layout-plot datasheet clean
 
 BENCHES := search trim drift supply startup loop bist failsafe faultscan
 
@@ -45,10 +46,11 @@ bist:
 	$(PYTHON) -m thevix.plain benches/bist.sp --process $(CORNER) --temps $(TEMPS) --vdd $(VDD) \
 	  --seeds $(SEEDS) --flag flag --out $(BUILD)/bist_$(CORNER)
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/core.toml
 	signoff run signoff/thevix.toml
 
-signoff-tt: rtl
+signoff-tt: rtl layout
 	set -e; for bench in $(BENCHES); do signoff sim signoff/thevix.toml $$bench --corner tt; done
 
 # layout of the core's cells under build/layout, drawn by Magic with the kit's device generators
@@ -61,6 +63,10 @@ layout:
 extract: layout
 	cd build/layout && CELL=thevix_core $(MAGIC) ../../layout/extract.tcl </dev/null
 	test -s build/layout/thevix_core.spice
+
+# the committed picture of the drawn core, from the GDS that make layout built
+layout-plot:
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/thevix_core.gds doc/thevix_core_layout.png
 
 datasheet:
 	@echo "make $@: not built yet; the datasheet is listed in signoff/pending" >&2

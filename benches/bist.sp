@@ -1,5 +1,4 @@
 thevix self-test, both test phases with the checker on, fault-free circuit
-.include cells/thevix_core.spice
 .include cells/thevix_analog.spice
 
 vsupply vdd 0 {vdd}

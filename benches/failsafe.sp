@@ -1,5 +1,4 @@
 thevix self-test checker with its comparator bias lost
-.include cells/thevix_core.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

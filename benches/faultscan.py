@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from thevix import cli, deck, faults, netlist, spice  # noqa: E402
 
 TOP = "thevix_analog"
+SCHEMATIC_CORE = ("thevix_comparator", "thevix_latch", "thevix_core")
 CODE = 32
 FLAG = "flag"
 
@@ -51,9 +52,12 @@ class BenchError(RuntimeError):
 
 
 def library(setup):
-    cells = netlist.Library().read(setup.netlist)
-    for name in ("thevix_core", TOP):
-        cells.read(deck.ROOT / "cells" / f"{name}.spice", skip_defined=True)
+    # the scan's coverage is the schematic core's, so the drawn core's extraction is passed over
+    cells = netlist.Library()
+    for name in SCHEMATIC_CORE:
+        cells.read(deck.ROOT / "cells" / f"{name}.spice")
+    cells.read(setup.netlist, skip_defined=True)
+    cells.read(deck.ROOT / "cells" / f"{TOP}.spice", skip_defined=True)
     return cells
 
 

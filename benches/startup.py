@@ -20,7 +20,7 @@ STRING_SOURCE = "xdut.xvtoi.string_bottom"
 
 def startup_deck(setup, case):
     titles = {"enable": "enable", "ramp": "a supply ramp", "test": "test phase a", "test_b": "test phase b"}
-    lines = [f"thevix start-up from {titles[case]}", setup.includes(levels=("thevix_core", "thevix_analog"))]
+    lines = [f"thevix start-up from {titles[case]}", setup.includes(levels=("thevix_analog",))]
     if case in ("test", "test_b"):
         lines.append("vsupply vdd 0 {vdd}\nvground vss 0 0\n" + deck.reference())
         lines.append(deck.pin("en", "en", "{vdd}"))

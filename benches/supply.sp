@@ -1,5 +1,4 @@
 thevix supply current at code 63, checker off
-.include cells/thevix_core.spice
 .include cells/thevix_analog.spice
 
 vsupply vdd 0 {vdd}

@@ -90,3 +90,15 @@ def test_device_line_braces_parameters_and_drops_dots():
     assert "w={88.2}" in line and "l={8}" in line
     assert "nf={2*105}" in line and "{{" not in line
     assert "." not in line.split()[0]
+
+
+def test_known_subcircuit_is_passed_over_unread(tmp_path):
+    first = tmp_path / "first.spice"
+    first.write_text(".subckt cell a b\nxn a b b b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends cell\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt cell a b\nqgarbled a b\n.ends cell\n")
+    cells = netlist.Library().read(first)
+    cells.read(other, skip_defined=True)
+    assert [device.path for device in netlist.flatten(cells, "cell")] == ["xn"]
+    with pytest.raises(NetlistError):
+        netlist.Library().read(other)

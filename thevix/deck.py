@@ -7,8 +7,8 @@ from pathlib import Path
 from thevix import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("thevix_vtoi", "thevix_dac", "thevix_comparator", "thevix_latch", "thevix_checker")
-LEVELS = ("thevix_core", "thevix_analog", "thevix")
+LEAF_CELLS = ("thevix_vtoi", "thevix_dac", "thevix_comparator", "thevix_latch", "thevix_core", "thevix_checker")
+LEVELS = ("thevix_analog", "thevix")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
 KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 

@@ -239,12 +239,14 @@ def parse(text, source, library=None, skip_defined=False, folder=None):
             if not positional:
                 raise NetlistError(f"{where}: .subckt without a name")
             current = Subckt(positional[0], positional[1:], defaults, [], [], where)
+            # a subcircuit already known is passed over unread, so another tool's netlist of it needs no parsing
+            skipping = skip_defined and current.name in library
         elif first == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ends outside a subcircuit")
             if len(words) > 1 and words[1].lower() != current.name.lower():
                 raise NetlistError(f"{where}: .ends {words[1]} closes {current.name}")
-            if not (skip_defined and current.name in library):
+            if not skipping:
                 library.add(current)
             current = None
         elif first == ".param":
@@ -265,7 +267,7 @@ def parse(text, source, library=None, skip_defined=False, folder=None):
             break
         elif current is None:
             raise NetlistError(f"{where}: '{line}' stands outside any subcircuit")
-        else:
+        elif not skipping:
             current.elements.append(element(words, where))
     if current is not None:
         raise NetlistError(f"{source}: .subckt {current.name} has no .ends")

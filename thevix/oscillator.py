@@ -27,7 +27,7 @@ class SearchError(ValueError):
 
 
 def frequency_deck(setup, code, temp=None, vdd=None, seed=None, stop=STOP, options=""):
-    lines = [f"thevix oscillator at code {code}", setup.includes(temp, vdd, seed, ("thevix_core", "thevix_analog"))]
+    lines = [f"thevix oscillator at code {code}", setup.includes(temp, vdd, seed, ("thevix_analog",))]
     lines.append(deck.TRAN_OPTIONS)
     if options:
         lines.append(f".options {options}")
