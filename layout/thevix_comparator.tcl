@@ -62,7 +62,7 @@ proc thevix_comparator {} {
 
     # rails and taps
     rect metal1 0 0 $width 0.6
-    rect psubdiff 0.1 0.13 [expr {$width - 0.1}] 0.47
+    rect psubdiff 0.13 0.13 [expr {$width - 0.13}] 0.47
     rect psubdiffcont 0.3 0.215 [expr {$width - 0.3}] 0.385
     rect locali 0.2 0.13 [expr {$width - 0.2}] 0.47
     rect viali 0.3 0.215 [expr {$width - 0.3}] 0.385
@@ -74,12 +74,12 @@ proc thevix_comparator {} {
     rect viali 0.4 7.415 [expr {$width - 0.4}] 7.585
 
     # tail and gain-stage source
-    # one row of pb fingers with the source fingers at both ends, so the 2 to 1 current ratio
-    # that sets the trip point is common-centroid
+    # one row of pb fingers, two of xtail at each end and xsource in the middle, so the 2 to 1
+    # current ratio that sets the trip point is common-centroid
     comparator::mos xtail_source sky130_fd_pr__pfet_01v8 1.2 2.6 w 4 l 1 nf 6 topc 0 botc 1
     set array [comparator::columns 1.2 1 6]
     rect metal1 1.51 2.165 8.92 2.395
-    foreach k {1 3 5} {
+    foreach k {0 2 4 6} {
         comparator::column [lindex $array $k] 6.6 7.2
     }
 
@@ -144,8 +144,8 @@ proc thevix_comparator {} {
     comparator::via [lindex $pair 4] 4.75
 
     # tail
-    rect metal2 [expr {[lindex $array 2] - 0.13}] 3.8 [expr {[lindex $pair 3] + 0.13}] 4.1
-    foreach x [list [lindex $array 2] [lindex $array 4] [lindex $pair 1] [lindex $pair 3]] {
+    rect metal2 [expr {[lindex $array 1] - 0.13}] 3.8 [expr {[lindex $pair 3] + 0.13}] 4.1
+    foreach x [list [lindex $array 1] [lindex $array 5] [lindex $pair 1] [lindex $pair 3]] {
         comparator::via $x 3.95
     }
 
@@ -159,8 +159,8 @@ proc thevix_comparator {} {
     rect metal2 [expr {$x + 0.14}] 1.21 [expr {$x + 0.40}] 2.13
 
     # second
-    rect metal2 [expr {[lindex $array 0] - 0.13}] 2.75 [expr {$outputgate + 0.13}] 3.05
-    foreach x [list [lindex $array 0] [lindex $array 6] [lindex $hold 0]] {
+    rect metal2 [expr {[lindex $array 3] - 0.13}] 2.75 [expr {$outputgate + 0.13}] 3.05
+    foreach x [list [lindex $array 3] [lindex $hold 0]] {
         comparator::via $x 2.9
     }
     rect metal1 [expr {$outputgate - 0.145}] 2.74 [expr {$outputgate + 0.145}] 3.095
@@ -199,7 +199,7 @@ proc thevix_comparator {} {
         dict set ports $name [list metal2 {*}$box]
     }
     foreach {name index y} {VDD 1 7.2 VSS 2 0} {
-        foreach x {3.4 7.4} {
+        foreach x [dict get {VDD {3.4 7.4 15.0} VSS {3.4 7.4 12.0}} $name] {
             comparator::railpad $x $y
         }
         set box [list 3.4 $y 4.0 [expr {$y + 0.6}]]
