@@ -194,7 +194,9 @@ proc thevix_comparator {} {
     # ports
     set ports {}
     foreach {name index x y} [list INP 4 $inp 7.5 INN 5 $inn 7.5 PB 6 0.44 2.28 EN 3 $holdgate 1.04 OUT 7 $out 1.04] {
-        set box [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]
+        set box [lmap value [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]] {
+            format %.3f $value
+        }]
         pin $name $index metal2 {*}$box
         dict set ports $name [list metal2 {*}$box]
     }
