@@ -224,8 +224,8 @@ proc thevix_latch {} {
     set top_pads {
         RAMPA 2.1
         CMPA 30.1
-        ICHG 37.8
-        CMPB 44.8
+        ICHG 49.7
+        CMPB 63.0
         RAMPB 91.7
     }
     set side_pads {
