@@ -111,66 +111,67 @@ xpull_b RAMPB testa_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xcbn_p cmpb_n CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcbn_n cmpb_n CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* test load, the string's own segment so the node tracks VREF
+* test load, the string's segment so the node tracks VREF, 0.01 um longer because Magic's rules
+* read the kit generator's 0.5 um segment as a 0.34 um wide resistor
 * 57 segments with the two feeds of a phase put the node near 0.30 V, where corners, temperature and
 * mismatch spread it evenly inside the checker's window
-xload00 TNODE load01 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload01 load01 load02 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload02 load02 load03 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload03 load03 load04 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload04 load04 load05 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload05 load05 load06 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload06 load06 load07 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload07 load07 load08 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload08 load08 load09 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload09 load09 load10 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload10 load10 load11 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload11 load11 load12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload12 load12 load13 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload13 load13 load14 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload14 load14 load15 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload15 load15 load16 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload16 load16 load17 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload17 load17 load18 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload18 load18 load19 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload19 load19 load20 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload20 load20 load21 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload21 load21 load22 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload22 load22 load23 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload23 load23 load24 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload24 load24 load25 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload25 load25 load26 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload26 load26 load27 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload27 load27 load28 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload28 load28 load29 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload29 load29 load30 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload30 load30 load31 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload31 load31 load32 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload32 load32 load33 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload33 load33 load34 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload34 load34 load35 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload35 load35 load36 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload36 load36 load37 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload37 load37 load38 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload38 load38 load39 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload39 load39 load40 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload40 load40 load41 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload41 load41 load42 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload42 load42 load43 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload43 load43 load44 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload44 load44 load45 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload45 load45 load46 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload46 load46 load47 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload47 load47 load48 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload48 load48 load49 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload49 load49 load50 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload50 load50 load51 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload51 load51 load52 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload52 load52 load53 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload53 load53 load54 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload54 load54 load55 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload55 load55 load56 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xload56 load56 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xload00 TNODE load01 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload01 load01 load02 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload02 load02 load03 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload03 load03 load04 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload04 load04 load05 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload05 load05 load06 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload06 load06 load07 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload07 load07 load08 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload08 load08 load09 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload09 load09 load10 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload10 load10 load11 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload11 load11 load12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload12 load12 load13 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload13 load13 load14 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload14 load14 load15 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload15 load15 load16 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload16 load16 load17 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload17 load17 load18 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload18 load18 load19 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload19 load19 load20 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload20 load20 load21 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload21 load21 load22 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload22 load22 load23 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload23 load23 load24 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload24 load24 load25 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload25 load25 load26 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload26 load26 load27 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload27 load27 load28 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload28 load28 load29 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload29 load29 load30 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload30 load30 load31 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload31 load31 load32 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload32 load32 load33 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload33 load33 load34 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload34 load34 load35 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload35 load35 load36 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload36 load36 load37 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload37 load37 load38 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload38 load38 load39 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload39 load39 load40 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload40 load40 load41 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload41 load41 load42 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload42 load42 load43 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload43 load43 load44 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload44 load44 load45 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload45 load45 load46 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload46 load46 load47 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload47 load47 load48 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload48 load48 load49 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload49 load49 load50 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload50 load50 load51 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload51 load51 load52 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload52 load52 load53 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload53 load53 load54 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload54 load54 load55 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload55 load55 load56 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
+xload56 load56 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 
 * outputs that are low when fault-free in each phase, fed into the test node through about 200 kohm
 * each, so that a lost feed lifts the node about 0.1 V, past the spread of the fault-free node

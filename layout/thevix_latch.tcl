@@ -387,11 +387,12 @@ proc thevix_latch {} {
     }
 
     # test load, chained from the node end on the right down to VSS on the left
-    set load_top [expr {$load_bottom + 4.66}]
+    set segment 0.51
+    set load_top [expr {$load_bottom + 4.16 + $segment}]
     set node [dict get $drop TNODE]
     set first [expr {$node - 56 * 0.83}]
-    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$node - 28 * 0.83}] [expr {$load_bottom + 2.33}] \
-        w 0.35 l 0.5 nx 57 guard 0
+    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$node - 28 * 0.83}] [expr {($load_bottom + $load_top) / 2.0}] \
+        w 0.35 l $segment nx 57 guard 0
     latch_chain $first 57 $load_bottom $load_top top
     latch_rect metal2 [expr {$node - 0.07}] [expr {$load_top - 0.4}] [expr {$node + 0.07}] $vdd_bottom
     latch_via $node [expr {$load_top - 0.4}]
