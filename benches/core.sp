@@ -1,4 +1,4 @@
-thevix core alone at a fixed charging current and threshold
+thevix core alone at the code-32 charging current and threshold
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -13,13 +13,14 @@ rphase phase_drive phase 500
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ipb pb 0 4.5u
 
-* threshold at its typical share of VREF, behind the ladder's impedance and decoupling
-vth_source vth_drive 0 0.4715
+* threshold at its typical level, behind the ladder's impedance and decoupling
+* 0.4668 V and 7.95 uA are VTH and the DAC's code-32 current at tt (trim bench, DAC sweep)
+vth_source vth_drive 0 0.4668
 rth_source vth_drive vth 21k
 xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* charging current from the DAC's cascoded output, about the trimmed code's
-ichg vdd ichg 8u
+* charging current from the DAC's cascoded output
+ichg vdd ichg 7.95u
 
 xdut vdd vss en test phase pb vth ichg rampa rampb clk tnode thevix_core
 cclk clk vss 50f
