@@ -1,5 +1,6 @@
 # draws the core's cells into the working folder, one GDS each
 # CELLS (environment) narrows the cells written; a cell's blocks are drawn with it
+# pads keeps each cell's port dict, which the level above routes to
 set here [file dirname [info script]]
 set needs {thevix_comparator {} thevix_latch {} thevix_core {thevix_comparator thevix_latch}}
 set written [dict keys $needs]
@@ -13,6 +14,7 @@ if {[catch {
     drc off
     snap internal
     set drawn {}
+    set pads {}
     foreach cell $written {
         if {![dict exists $needs $cell]} {
             error "no drawn cell $cell"
@@ -20,7 +22,7 @@ if {[catch {
         foreach block [concat [dict get $needs $cell] $cell] {
             if {$block ni $drawn} {
                 source [file join $here $block.tcl]
-                $block
+                dict set pads $block [$block]
                 lappend drawn $block
             }
         }
