@@ -52,10 +52,11 @@ signoff-tt: rtl
 	set -e; for bench in $(BENCHES); do signoff sim signoff/thevix.toml $$bench --corner tt; done
 
 # layout of the core's cells under build/layout, drawn by Magic with the kit's device generators
+# one Magic session for each GDS: Magic 8.3 drops the RPM layer of a res_high_po cell that it writes a second time
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && CELLS="$(CELLS)" $(MAGIC) ../../layout/build.tcl </dev/null
+	cd build/layout && for cell in $(or $(CELLS),$(DRAWN)); do CELLS=$$cell $(MAGIC) ../../layout/build.tcl </dev/null || exit 1; done
 	for cell in $(or $(CELLS),$(DRAWN)); do test -s build/layout/$$cell.gds || exit 1; done
 
 extract: layout

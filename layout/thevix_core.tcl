@@ -1,63 +1,63 @@
-proc core_box {rect} {
-    lassign $rect x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
-# a block's port pad in core coordinates
-proc core_pad {block port} {
-    global pads core_origin core_cell
-    set cell $core_cell($block)
+# a block's port pad, moved to core coordinates
+proc core_pad {instance port} {
+    global pads core_block
+    lassign [dict get $core_block $instance] cell x y
     if {![dict exists $pads $cell $port]} {
         error "$cell has no pad $port"
     }
     lassign [dict get $pads $cell $port] layer x1 y1 x2 y2
-    if {$layer ne "met2"} {
+    if {$layer ni {met2 metal2 m2}} {
         error "$cell pad $port is on $layer, not met2"
     }
-    lassign $core_origin($block) x y
     return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
 }
 
-proc core_centre {rect} {
-    lassign $rect x1 y1 x2 y2
+proc core_centre {instance port} {
+    lassign [core_pad $instance $port] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# straight wire of a given width along a centre line, squared off past its ends
+# straight wire along a centre line, squared off half a width past its ends
 proc core_wire {layer x1 y1 x2 y2 {width 0.6}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 proc core_via3 {x y} {
-    rect met3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect met4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    foreach layer {met3 met4} {
+        rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# via2 onto a block pad with its met3 landing
-# magic cannot stack via3 on via2 in one cell, so a rising wire gets its via3 beside the pad, rise um away
-proc core_drop {block port {rise 0}} {
-    lassign [core_centre [core_pad $block $port]] x y
+# via2 onto a block pad under a met3 landing; a wire that goes on up on met4 gets its via3 rise um
+# along the landing, because magic cannot stack via3 on via2 in one cell
+proc core_drop {instance port {rise 0}} {
+    lassign [core_centre $instance $port] x y
     set top [expr {$y + $rise}]
     rect met3 [expr {$x - 0.3}] [expr {min($y, $top) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $top) + 0.3}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     if {$rise != 0} {
         core_via3 $x $top
     }
-    return [list $x $y]
+    return [list $x $top]
 }
 
-# a power strap's vias onto one block pad, as many cuts as the overlap holds
-proc core_tap {block port y1 y2} {
-    lassign [core_pad $block $port] x1 p1 x2 p2
+# via2 cuts where a met3 strap crosses a block pad
+proc core_tap {instance port y1 y2} {
+    lassign [core_pad $instance $port] x1 p1 x2 p2
     set low [expr {max($y1, $p1) + 0.05}]
     set high [expr {min($y2, $p2) - 0.05}]
     if {$high - $low < 0.28} {
-        error "$block pad $port misses its strap"
+        error "$instance pad $port misses its strap"
     }
     rect via2 [expr {$x1 + 0.05}] $low [expr {$x2 - 0.05}] $high
+}
+
+# via3 cuts where a met3 strap crosses a met4 trunk
+proc core_stitch {x1 x2 y1 y2} {
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 # a core port, kept for the returned dict
@@ -68,162 +68,224 @@ proc core_pin {ports name index layer x1 y1 x2 y2} {
 }
 
 proc thevix_core {} {
-    global pads core_origin core_cell
+    global core_block
 
-    # floorplan
-    set core_width 100.0
-    set core_height 91.9
-    set core_cell(xcmp_a) thevix_comparator
-    set core_cell(xcmp_b) thevix_comparator
-    set core_cell(xlatch) thevix_latch
-    set core_origin(xlatch) {10 3}
-    set core_origin(xcmp_a) {29 73.5}
-    set core_origin(xcmp_b) {51 73.5}
-    set capacitor(xcap_a) {25 46.5}
-    set capacitor(xcap_b) {51 46.5}
-    set ramp_track 70.95
+    # floorplan: block origins, lower-left corners of the bottom plates
+    set width 112.5
+    set height 182.95
+    set core_block {
+        xlatch {thevix_latch 9.5 0}
+        xcmp_a {thevix_comparator 37.65 169.3}
+        xcmp_b {thevix_comparator 57.65 169.3}
+    }
+    set slots {
+        xlatch {9.5 0 103.5 150.4}
+        xcmp_a {37.65 169.3 55.35 177.15}
+        xcmp_b {57.65 169.3 75.35 177.15}
+    }
+    set plates {xcap_a {9.5 153.9} xcap_b {79.29 153.9}}
+
+    # power trunks on met4 at both sides, x spans
+    set trunks {VSS {0 2.9} VDD {3.3 6.2} VDD {106.3 109.2} VSS {109.6 112.5}}
+
+    # met3 tracks: under the latch's top edge, the bottom-plate strap, under the comparators,
+    # and above the capacitors, at least 1.34 um clear of their dielectric
+    set latch_vdd {132.3 133.9}
+    set ichg_track 151.35
+    set plate_strap {152.1 154.0}
+    set out_track 168.6
+    set ramp_track 178.15
+    set vth_track 179.05
+    set comparator_vdd {179.65 181.15}
+    set en_track 181.75
+    set pb_track {182.35 182.95}
+
+    # side channels on met4, x of each wire; the clock keeps 0.9 um from the test node
+    set channel {PHASE 6.8 TEST 7.7 EN 8.6 TNODE 104.1 CLK 105.6}
 
     load thevix_core -silent
     set ports {}
 
-    # ramp capacitors, placed by the lower-left corner of the bottom plate
-    foreach name {xcap_a xcap_b} {
-        lassign $capacitor($name) x y
+    # ramp capacitors
+    foreach {name corner} $plates {
+        lassign $corner x y
         place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 22.35 l 22.35
         select cell $name
-        lassign [box values] x1 y1 x2 y2
-        if {$x1 != [expr {round($x * 200)}] || $y1 != [expr {round($y * 200)}]} {
-            error "$name drawn at $x1 $y1, not at $x $y um"
+        lassign [box values] x1 y1
+        if {$x1 != round($x * 200) || $y1 != round($y * 200)} {
+            error "$name drawn with its corner at [expr {$x1 / 200.0}] [expr {$y1 / 200.0}], not at $x $y"
         }
     }
 
-    # blocks, origin at their own 0 0
-    foreach name {xlatch xcmp_a xcmp_b} {
-        lassign $core_origin($name) x y
+    # blocks, each checked against its slot so that one that grows fails here
+    dict for {name placement} $core_block {
+        lassign $placement cell x y
         box 0 0 0 0
-        getcell $core_cell($name) child 0 0 parent [um $x] [um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
         identify $name
+        select cell $name
+        lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+        lassign [dict get $slots $name] s1 t1 s2 t2
+        if {$x1 < $s1 - 0.001 || $y1 < $t1 - 0.001 || $x2 > $s2 + 0.001 || $y2 > $t2 + 0.001} {
+            error "$name spans $x1 $y1 $x2 $y2, outside its slot $s1 $t1 $s2 $t2"
+        }
     }
+    select clear
 
-    # power trunks, met4 at both sides
-    set trunk(VSS) {{0 2.5} {97.5 100}}
-    set trunk(VDD) {{3 5.5} {94.5 97}}
-    foreach net {VSS VDD} {
-        foreach span $trunk($net) {
-            lassign $span x1 x2
-            rect met4 $x1 0 $x2 $core_height
+    # top plates, cap A's over the latch's RAMPA pad and cap B's over RAMPB
+    foreach {name net} {xcap_a RAMPA xcap_b RAMPB} {
+        lassign [dict get $plates $name] x y
+        set plate($net) [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 22.355}] [expr {$y + 22.355}]]
+        lassign [core_centre xlatch $net] px
+        if {$px - 0.3 < $x + 0.395 || $px + 0.3 > $x + 22.355} {
+            error "latch pad $net at $px is not under the top plate of $name"
         }
     }
 
-    # power straps, met3 along every rail and across to the trunks
-    set straps {
-        VSS xlatch 2.8 4.0
-        VDD xlatch 41.8 43.2
-        VSS xcmp_a 73.1 74.7
-        VDD xcmp_a 86.3 87.9
-    }
-    foreach {net block y1 y2} $straps {
-        rect met3 0 $y1 $core_width $y2
-        foreach span $trunk($net) {
-            lassign $span x1 x2
-            rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        }
-        core_tap $block $net $y1 $y2
-        if {$block eq "xcmp_a"} {
-            core_tap xcmp_b $net $y1 $y2
-        }
-    }
-
-    # bottom plates, one VSS strap under both capacitors
-    set plate_bottom [lindex $capacitor(xcap_a) 1]
-    set strap_low [expr {$plate_bottom - 2.5}]
-    set strap_high [expr {$plate_bottom + 0.1}]
-    rect met3 0 $strap_low $core_width $strap_high
-    foreach span $trunk(VSS) {
+    # power trunks
+    foreach {net span} $trunks {
         lassign $span x1 x2
-        rect via3 [expr {$x1 + 0.1}] [expr {$strap_low + 0.1}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.2}]
+        rect met4 $x1 0 $x2 $height
     }
 
-    # ramps, met4 straight down from each top plate to its switches, up past the plate and across to its comparator
-    foreach {cap net comparator index} {xcap_a RAMPA xcmp_a 9 xcap_b RAMPB xcmp_b 10} {
-        lassign [core_drop xlatch $net 0.45] x low
-        lassign [core_drop $comparator INP -0.45] top_x high
-        core_wire met4 $x $low $x $ramp_track
-        core_via3 $x $ramp_track
-        core_wire met3 $x $ramp_track $top_x $ramp_track
-        core_via3 $top_x $ramp_track
-        core_wire met4 $top_x $ramp_track $top_x $high
-        lassign $capacitor($cap) cx cy
-        core_pin ports $net $index met4 [expr {$x - 0.3}] [expr {$cy + 10.4}] [expr {$x + 0.3}] [expr {$cy + 12.4}]
+    # latch VDD rail
+    lassign $latch_vdd y1 y2
+    rect met3 0 $y1 $width $y2
+    core_tap xlatch VDD $y1 $y2
+    foreach {net span} $trunks {
+        if {$net eq "VDD"} {
+            core_stitch {*}$span $y1 $y2
+        }
     }
 
-    # threshold, one track above the comparators and equal drops to both
-    set vth_track 90.0
+    # bottom plates and the latch's top VSS rail on one strap
+    lassign $plate_strap y1 y2
+    rect met3 0 $y1 $width $y2
+    foreach {net span} $trunks {
+        if {$net eq "VSS"} {
+            core_stitch {*}$span $y1 $y2
+        }
+    }
+    lassign [core_drop xlatch VSS] x y
+    core_wire met3 $x $y $x $y1
+
+    # comparator VSS, risers from the strap
+    foreach name {xcmp_a xcmp_b} {
+        lassign [core_drop $name VSS 0.45] x y
+        core_wire met4 $x $y $x [expr {($y1 + $y2) / 2.0}] 1.0
+        core_stitch [expr {$x - 0.5}] [expr {$x + 0.5}] $y1 $y2
+    }
+
+    # comparator VDD, drops from a strap above the capacitors
+    lassign $comparator_vdd y1 y2
+    rect met3 0 $y1 $width $y2
+    foreach {net span} $trunks {
+        if {$net eq "VDD"} {
+            core_stitch {*}$span $y1 $y2
+        }
+    }
+    foreach name {xcmp_a xcmp_b} {
+        lassign [core_drop $name VDD 0.45] x y
+        core_wire met4 $x $y $x [expr {($y1 + $y2) / 2.0}] 1.0
+        core_stitch [expr {$x - 0.5}] [expr {$x + 0.5}] $y1 $y2
+    }
+
+    # ramps: met4 from the switches up into the top plate, and from the top plate's upper edge over to the
+    # comparator, the horizontal runs equal for A and B
+    lassign [core_centre xcmp_a INP] inp_a
+    lassign [core_centre xcmp_b INP] inp_b
+    set run [expr {$inp_a - ([lindex $plate(RAMPA) 2] - 0.3)}]
+    set columns [list RAMPA [expr {$inp_a - $run}] RAMPB [expr {$inp_b + $run}]]
+    foreach {net comparator index} {RAMPA xcmp_a 9 RAMPB xcmp_b 10} {
+        lassign $plate($net) px1 py1 px2 py2
+        set middle [expr {($py1 + $py2) / 2.0}]
+        lassign [core_drop xlatch $net 0.45] x y
+        core_wire met4 $x $y $x $middle
+        set column [dict get $columns $net]
+        if {$column - 0.3 < $px1 || $column + 0.3 > $px2} {
+            error "$net column at $column leaves its top plate"
+        }
+        core_wire met4 $column $middle $column $ramp_track
+        core_via3 $column $ramp_track
+        lassign [core_drop $comparator INP] x y
+        core_wire met3 $column $ramp_track $x $ramp_track
+        core_wire met3 $x $y $x $ramp_track
+        set cx [expr {($px1 + $px2) / 2.0}]
+        core_pin ports $net $index met4 [expr {$cx - 0.5}] [expr {$middle - 0.5}] [expr {$cx + 0.5}] [expr {$middle + 0.5}]
+    }
+
+    # threshold, equal drops and equal halves of one track from the port between the comparators
     lassign [core_drop xcmp_a INN 0.45] xa ya
     lassign [core_drop xcmp_b INN 0.45] xb yb
+    if {abs($ya - $yb) > 0.001} {
+        error "INN pads of the comparators are not level"
+    }
     set middle [expr {($xa + $xb) / 2.0}]
-    core_wire met4 $xa $ya $xa $vth_track
-    core_wire met4 $xb $yb $xb $vth_track
-    core_via3 $xa $vth_track
-    core_via3 $xb $vth_track
+    foreach x [list $xa $xb] {
+        core_wire met4 $x $ya $x $vth_track
+        core_via3 $x $vth_track
+    }
     core_wire met3 $xa $vth_track $xb $vth_track
     core_via3 $middle $vth_track
-    core_pin ports VTH 7 met4 [expr {$middle - 0.3}] [expr {$vth_track - 0.3}] [expr {$middle + 0.3}] $core_height
+    core_pin ports VTH 7 met4 [expr {$middle - 0.3}] [expr {$vth_track - 0.3}] [expr {$middle + 0.3}] $height
 
     # bias line along the top edge
-    set pb_track 91.4
-    core_pin ports PB 6 met3 0 [expr {$pb_track - 0.5}] $core_width $core_height
-    foreach block {xcmp_a xcmp_b} {
-        lassign [core_drop $block PB 0.45] x y
-        core_wire met4 $x $y $x $pb_track
-        core_via3 $x $pb_track
+    lassign $pb_track y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    lassign [core_centre xcmp_a PB] xa
+    lassign [core_centre xcmp_b PB] xb
+    core_pin ports PB 6 met3 [expr {$xa - 0.3}] $y1 [expr {$xb + 0.3}] $y2
+    foreach name {xcmp_a xcmp_b} {
+        lassign [core_drop $name PB 0.45] x low
+        core_wire met4 $x $low $x $y
+        core_via3 $x $y
     }
 
-    # enable, from the bottom edge up the left channel
-    set en_channel 6.8
-    set en_track 88.8
-    lassign [core_drop xlatch EN] x y
-    core_wire met3 $en_channel $y $x $y
-    core_via3 $en_channel $y
-    core_wire met4 $en_channel 0.3 $en_channel $en_track
-    core_wire met3 $en_channel $en_track [lindex [core_centre [core_pad xcmp_b EN]] 0] $en_track
-    core_via3 $en_channel $en_track
-    foreach block {xcmp_a xcmp_b} {
-        lassign [core_drop $block EN 0.45] x y
-        core_wire met4 $x $y $x $en_track
-        core_via3 $x $en_track
+    # enable, up the left channel from the bottom edge to the latch and over the capacitors to the comparators
+    set x [dict get $channel EN]
+    core_wire met4 $x 0.3 $x $en_track
+    core_pin ports EN 3 met4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
+    lassign [core_drop xlatch EN] px py
+    core_wire met3 $x $py $px $py
+    core_via3 $x $py
+    core_via3 $x $en_track
+    foreach name {xcmp_a xcmp_b} {
+        lassign [core_drop $name EN 0.45] px py
+        core_wire met4 $px $py $px $en_track
+        core_via3 $px $en_track
     }
-    core_pin ports EN 3 met4 [expr {$en_channel - 0.3}] 0 [expr {$en_channel + 0.3}] 1
+    core_wire met3 $x $en_track $px $en_track
 
-    # comparator outputs, down a track under each comparator and a side channel
-    set out_track 71.85
-    foreach {block port channel} {xcmp_a CMPA 8.3 xcmp_b CMPB 92.5} {
-        lassign [core_drop $block OUT -0.45] x y
+    # comparator outputs, under each comparator and down across the strap to the latch
+    foreach {name port} {xcmp_a CMPA xcmp_b CMPB} {
+        lassign [core_drop $name OUT -0.45] x y
         core_wire met4 $x $y $x $out_track
         core_via3 $x $out_track
-        core_wire met3 $x $out_track $channel $out_track
-        core_via3 $channel $out_track
-        lassign [core_drop xlatch $port] lx ly
-        core_wire met4 $channel $ly $channel $out_track
-        core_via3 $channel $ly
-        core_wire met3 $channel $ly $lx $ly
+        lassign [core_drop xlatch $port 0.45] lx ly
+        core_wire met3 $x $out_track $lx $out_track
+        core_via3 $lx $out_track
+        core_wire met4 $lx $ly $lx $out_track
     }
 
-    # charging current to the right edge
+    # charging current out of the left edge, beside ramp A's steering switch
     lassign [core_drop xlatch ICHG] x y
-    core_wire met3 $x $y $core_width $y
-    core_pin ports ICHG 8 met3 [expr {$core_width - 1}] [expr {$y - 0.3}] $core_width [expr {$y + 0.3}]
+    core_wire met3 $x $y $x $ichg_track
+    core_wire met3 0.3 $ichg_track $x $ichg_track
+    core_pin ports ICHG 8 met3 0 [expr {$ichg_track - 0.3}] 1 [expr {$ichg_track + 0.3}]
 
-    # test and clock ports straight down to the bottom edge
+    # test and clock ports, down the side channels to the bottom edge
     foreach {port index} {TEST 4 PHASE 5 CLK 11 TNODE 12} {
-        lassign [core_drop xlatch $port -0.45] x y
-        core_wire met4 $x 0.3 $x $y
+        set x [dict get $channel $port]
+        lassign [core_drop xlatch $port] px py
+        core_wire met3 $px $py $x $py
+        core_via3 $x $py
+        core_wire met4 $x 0.3 $x $py
         core_pin ports $port $index met4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
     }
 
-    # supply ports on the trunks
-    core_pin ports VDD 1 met4 3 0 5.5 1
-    core_pin ports VSS 2 met4 0 0 2.5 1
+    # supply ports on the left trunks
+    core_pin ports VSS 2 met4 0 0 2.9 1
+    core_pin ports VDD 1 met4 3.3 0 6.2 1
 
     return $ports
 }
