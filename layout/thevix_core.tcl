@@ -88,8 +88,8 @@ proc thevix_core {} {
     # power trunks on met4 at both sides, x spans
     set trunks {VSS {0 2.9} VDD {3.3 6.2} VDD {106.3 109.2} VSS {109.6 112.5}}
 
-    # met3 tracks: under the latch's top edge, the bottom-plate strap, under the comparators,
-    # and above the capacitors, at least 1.34 um clear of their dielectric
+    # met3 tracks from the bottom: the latch's VDD rail, over the latch's top edge, the bottom-plate strap,
+    # under the comparators, then above the capacitors, whose dielectric keeps 1.34 um from any other met3
     set latch_vdd {132.3 133.9}
     set ichg_track 151.35
     set plate_strap {152.1 154.0}
@@ -166,8 +166,9 @@ proc thevix_core {} {
             core_stitch {*}$span $y1 $y2
         }
     }
-    lassign [core_drop xlatch VSS] x y
-    core_wire met3 $x $y $x $y1
+    lassign [core_pad xlatch VSS] x1 p1 x2 p2
+    rect met3 [expr {$x1 - 0.2}] [expr {$p1 - 0.2}] [expr {$x2 + 0.2}] $y1
+    core_tap xlatch VSS $p1 $p2
 
     # comparator VSS, risers from the strap
     foreach name {xcmp_a xcmp_b} {
