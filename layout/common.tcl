@@ -16,7 +16,7 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# one kit device from its generator, centred on x y
+# one kit device from its generator, the lower-left corner of its bounding box on x y
 proc place {instance device x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$device $instance {*}$args

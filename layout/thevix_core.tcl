@@ -109,7 +109,9 @@ proc thevix_core {} {
     # ramp capacitors
     foreach {name corner} $plates {
         lassign $corner x y
-        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 22.35 l 22.35
+        # the top plate is contacted by a met4 strip (ccov 10), not covered: Magic's rules count met4 over
+        # met3 inside the capacitor as 84 aF/um2 of wiring that the plate itself shields, 44.5 fF a ramp
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 22.35 l 22.35 ccov 10
         select cell $name
         lassign [box values] x1 y1
         if {$x1 != round($x * 200) || $y1 != round($y * 200)} {
@@ -206,6 +208,7 @@ proc thevix_core {} {
         if {$column - 0.3 < $px1 || $column + 0.3 > $px2} {
             error "$net column at $column leaves its top plate"
         }
+        core_wire met4 [expr {min($x, $column)}] $middle [expr {max($x, $column)}] $middle 1.0
         core_wire met4 $column $middle $column $ramp_track
         core_via3 $column $ramp_track
         lassign [core_drop $comparator INP] x y
