@@ -83,7 +83,9 @@ proc thevix_core {} {
         xcmp_a {37.65 169.3 55.35 177.15}
         xcmp_b {57.65 169.3 75.35 177.15}
     }
-    set plates {xcap_a {9.5 153.9} xcap_b {79.29 153.9}}
+    # the bottom plate is 1.86 um wider than the capacitor, for its contact strip on the right
+    set ramp_side 22.35
+    set plates [list xcap_a {9.5 153.9} xcap_b [list [expr {103.5 - $ramp_side - 1.86}] 153.9]]
 
     # power trunks on met4 at both sides, x spans
     set trunks {VSS {0 2.9} VDD {3.3 6.2} VDD {106.3 109.2} VSS {109.6 112.5}}
@@ -111,7 +113,7 @@ proc thevix_core {} {
         lassign $corner x y
         # the top plate is contacted by a met4 strip (ccov 10), not covered: Magic's rules count met4 over
         # met3 inside the capacitor as 84 aF/um2 of wiring that the plate itself shields, 44.5 fF a ramp
-        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 22.35 l 22.35 ccov 10
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $ramp_side l $ramp_side ccov 10
         select cell $name
         lassign [box values] x1 y1
         if {$x1 != round($x * 200) || $y1 != round($y * 200)} {
@@ -137,9 +139,9 @@ proc thevix_core {} {
     # top plates, cap A's over the latch's RAMPA pad and cap B's over RAMPB
     foreach {name net} {xcap_a RAMPA xcap_b RAMPB} {
         lassign [dict get $plates $name] x y
-        set plate($net) [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + 22.355}] [expr {$y + 22.355}]]
+        set plate($net) [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $ramp_side + 0.005}] [expr {$y + $ramp_side + 0.005}]]
         lassign [core_centre xlatch $net] px
-        if {$px - 0.3 < $x + 0.395 || $px + 0.3 > $x + 22.355} {
+        if {$px - 0.3 < $x + 0.395 || $px + 0.3 > $x + $ramp_side + 0.005} {
             error "latch pad $net at $px is not under the top plate of $name"
         }
     }
