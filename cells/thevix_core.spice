@@ -2,9 +2,9 @@
 .subckt thevix_core VDD VSS EN TEST PHASE PB VTH ICHG RAMPA RAMPB CLK TNODE
 
 * ramp capacitors, about 1.0 pF each, bottom plate on VSS
-* sized so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
-xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+* sized on the extracted core so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
+xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=21.77 l=21.77
+xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=21.77 l=21.77
 
 * comparators
 xcmp_a VDD VSS EN RAMPA VTH PB cmpa thevix_comparator

@@ -84,7 +84,7 @@ proc thevix_core {} {
         xcmp_b {57.65 169.3 75.35 177.15}
     }
     # the bottom plate is 1.86 um wider than the capacitor, for its contact strip on the right
-    set ramp_side 22.35
+    set ramp_side 21.77
     set plates [list xcap_a {9.5 153.9} xcap_b [list [expr {103.5 - $ramp_side - 1.86}] 153.9]]
 
     # power trunks on met4 at both sides, x spans
