@@ -1,7 +1,7 @@
 * ramp core: ramp capacitors, comparators, latch, switches and test load
 .subckt thevix_core VDD VSS EN TEST PHASE PB VTH ICHG RAMPA RAMPB CLK TNODE
 
-* ramp capacitors, about 1.0 pF each, bottom plate on VSS
+* ramp capacitors, about 0.96 pF each, bottom plate on VSS
 * sized on the extracted core so that codes 0 and 63 reach equally far past 8 MHz at ss_cold and ff_hot
 xcap_a RAMPA VSS sky130_fd_pr__cap_mim_m3_1 w=21.77 l=21.77
 xcap_b RAMPB VSS sky130_fd_pr__cap_mim_m3_1 w=21.77 l=21.77
