@@ -129,7 +129,7 @@ proc thevix_comparator {} {
     # all three drawn alike with the drain on the right, under the pair columns they connect to
     set nmos [list [lindex $pair 0] [lindex $pair 2] [lindex $pair 4]]
     foreach instance {xdiode xmirror xgain} x $nmos {
-        comparator::mos $instance sky130_fd_pr__nfet_01v8 [expr {$x - 0.415}] 1.0 w 0.42 l 0.25 topc 1 botc 0
+        comparator::mos $instance sky130_fd_pr__nfet_01v8_lvt [expr {$x - 0.415}] 1.0 w 0.42 l 0.25 topc 1 botc 0
         comparator::column [expr {$x - 0.27}] 0.6 1.0
     }
     comparator::column [lindex $output 0] 0.6 1.0
