@@ -7,220 +7,228 @@ proc thevix_latch {} {
     set bank_tracks 13
     # name model w l row x left gate right
     set devices {
-        xdis_a nfet_01v8 1.0 0.15 n 2.8 RAMPA disa VSS
-        xtest_sw nfet_01v8 1.0 0.15 n 4.9 RAMPA testa TNODE
-        xfeed_sa nfet_01v8 0.42 0.15 n 7.0 feed_a testa TNODE
-        xsink_a nfet_01v8 0.42 0.15 n 9.1 VSS CMPA sink_a
-        xphn_n nfet_01v8 0.42 0.15 n 11.2 phase_n PHASE VSS
-        xtan_nb nfet_01v8 0.84 0.15 n 13.3 VSS phase_n testa_mid
-        xtan_na nfet_01v8 0.84 0.15 n 15.4 testa_mid TEST testa_n
-        xta_n nfet_01v8 0.42 0.15 n 17.5 VSS testa_n testa
-        xtbn_nb nfet_01v8 0.84 0.15 n 19.6 VSS PHASE testb_mid
-        xtbn_na nfet_01v8 0.84 0.15 n 21.7 testb_mid TEST testb_n
-        xtb_n nfet_01v8 0.42 0.15 n 23.8 VSS testb_n testb
-        xrst_nb nfet_01v8 0.84 0.15 n 25.9 VSS testa_n rst_mid
-        xrst_na nfet_01v8 0.84 0.15 n 28.0 rst_mid EN rst
-        xsn_n nfet_01v8 0.42 0.15 n 30.1 VSS CMPA sn
-        xqb_nm nfet_01v8 0.84 0.15 n 32.2 VSS testa_n qb_low
-        xqb_na nfet_01v8 0.84 0.15 n 34.3 qb_low CMPA qb
-        xqb_nb nfet_01v8 0.42 0.15 n 36.4 VSS q qb
-        xqb_nc nfet_01v8 0.42 0.15 n 38.5 VSS testb qb
-        xq_na nfet_01v8 0.42 0.15 n 40.6 VSS qb q
-        xq_nb nfet_01v8 0.42 0.15 n 42.7 VSS rst q
-        xq_nc nfet_01v8 1.26 0.15 n 44.8 q_low CMPB q
-        xq_nd nfet_01v8 1.26 0.15 n 46.9 q_low sn q_foot
-        xq_nm nfet_01v8 1.26 0.15 n 49.0 q_foot testb_n VSS
-        xqbn_nb nfet_01v8 1.0 0.15 n 51.1 VSS EN qbn_mid
-        xqbn_na nfet_01v8 1.0 0.15 n 53.2 qbn_mid qb qbn
-        xsb_n nfet_01v8 0.42 0.15 n 55.3 VSS qbn sb_n
-        xsa_n nfet_01v8 0.42 0.15 n 57.4 sa_n clk_n VSS
-        xdisa_na nfet_01v8 0.42 0.15 n 59.5 disa sb_n VSS
-        xdisa_nb nfet_01v8 0.42 0.15 n 61.6 disa testb VSS
-        xdisb_na nfet_01v8 0.42 0.15 n 63.7 VSS sa_n disb
-        xdisb_nb nfet_01v8 0.42 0.15 n 65.8 VSS testa disb
-        xclkn_n nfet_01v8 0.5 0.15 n 67.9 VSS q clk_n
-        xclk_n_0 nfet_01v8 1.0 0.15 n 70.0 VSS clk_n CLK
-        xclk_n_1 nfet_01v8 1.0 0.15 n 72.1 VSS clk_n CLK
-        xcbn_n nfet_01v8 0.42 0.15 n 74.2 VSS CMPB cmpb_n
-        xfeed_sc nfet_01v8 0.42 0.15 n 76.3 TNODE testa feed_c
-        xfeed_se nfet_01v8 0.42 0.15 n 78.4 TNODE testa feed_e
-        xfeed_sd nfet_01v8 0.42 0.15 n 80.5 TNODE testb feed_d
-        xfeed_sf nfet_01v8 0.42 0.15 n 82.6 TNODE testb feed_f
-        xsink_b nfet_01v8 0.42 0.15 n 84.7 sink_b CMPB VSS
-        xfeed_sb nfet_01v8 0.42 0.15 n 86.8 TNODE testb feed_b
-        xtest_swb nfet_01v8 1.0 0.15 n 88.9 TNODE testb RAMPB
-        xdis_b nfet_01v8 1.0 0.15 n 91.0 VSS disb RAMPB
-        xsteer_a pfet_01v8_lvt 2.0 0.35 p 3.15 RAMPA sa_n ICHG
-        xpull_a pfet_01v8 0.42 0.15 p 5.95 RAMPA testb_n VDD
-        xphn_p pfet_01v8 0.84 0.15 p 8.75 VDD PHASE phase_n
-        xtan_pb pfet_01v8 0.84 0.15 p 11.55 VDD phase_n testa_n
-        xtan_pa pfet_01v8 0.84 0.15 p 13.65 VDD TEST testa_n
-        xta_p pfet_01v8 0.84 0.15 p 16.45 VDD testa_n testa
-        xtbn_pb pfet_01v8 0.84 0.15 p 19.25 VDD PHASE testb_n
-        xtbn_pa pfet_01v8 0.84 0.15 p 21.35 VDD TEST testb_n
-        xtb_p pfet_01v8 0.84 0.15 p 24.15 VDD testb_n testb
-        xrst_pb pfet_01v8 0.84 0.15 p 26.95 VDD testa_n rst
-        xrst_pa pfet_01v8 0.84 0.15 p 29.05 VDD EN rst
-        xsn_p pfet_01v8 0.84 0.15 p 31.85 VDD CMPA sn
-        xqb_pa pfet_01v8 2.52 0.15 p 34.65 VDD CMPA qb_top
-        xqb_pm pfet_01v8 2.52 0.15 p 37.45 qb_top testa_n VDD
-        xqb_pc pfet_01v8 2.52 0.15 p 39.55 qb_top testb qb_mid
-        xqb_pb pfet_01v8 2.52 0.15 p 42.35 qb_mid q qb
-        xq_pa pfet_01v8 2.52 0.15 p 45.15 q_top qb VDD
-        xq_pb pfet_01v8 2.52 0.15 p 47.25 q_top rst q_mid
-        xq_pc pfet_01v8 2.52 0.15 p 50.05 q_mid CMPB q
-        xq_pd pfet_01v8 2.52 0.15 p 52.85 q_mid sn q
-        xq_pm pfet_01v8 2.52 0.15 p 54.95 q_mid testb_n q
-        xqbn_pa pfet_01v8 1.0 0.15 p 57.75 qbn qb VDD
-        xqbn_pb pfet_01v8 1.0 0.15 p 60.55 qbn EN VDD
-        xsb_p pfet_01v8 0.84 0.15 p 63.35 VDD qbn sb_n
-        xsa_p pfet_01v8 0.84 0.15 p 65.45 sa_n clk_n VDD
-        xdisa_pa pfet_01v8 1.68 0.15 p 68.25 disa_mid sb_n VDD
-        xdisa_pb pfet_01v8 1.68 0.15 p 71.05 disa testb disa_mid
-        xdisb_pa pfet_01v8 1.68 0.15 p 73.15 disb_mid sa_n VDD
-        xdisb_pb pfet_01v8 1.68 0.15 p 75.95 disb_mid testa disb
-        xclkn_p pfet_01v8 1.0 0.15 p 78.75 clk_n q VDD
-        xclk_p_0 pfet_01v8 2.0 0.15 p 80.85 CLK clk_n VDD
-        xclk_p_1 pfet_01v8 2.0 0.15 p 83.65 CLK clk_n VDD
-        xcbn_p pfet_01v8 0.84 0.15 p 86.45 cmpb_n CMPB VDD
-        xpull_b pfet_01v8 0.42 0.15 p 88.55 VDD testa_n RAMPB
-        xsteer_b pfet_01v8_lvt 2.0 0.35 p 90.65 ICHG sb_n RAMPB
+        xphn_n nfet_01v8 0.42 0.15 n 2.8 VSS PHASE phase_n
+        xtan_nb nfet_01v8 0.84 0.15 n 4.9 VSS phase_n testa_mid
+        xtan_na nfet_01v8 0.84 0.15 n 7.0 testa_mid TEST testa_n
+        xta_n nfet_01v8 0.42 0.15 n 9.1 VSS testa_n testa
+        xtbn_nb nfet_01v8 0.84 0.15 n 11.2 VSS PHASE testb_mid
+        xtbn_na nfet_01v8 0.84 0.15 n 13.3 testb_mid TEST testb_n
+        xdis_a nfet_01v8 1.0 0.15 n 15.4 RAMPA disa VSS
+        xdisa_nb nfet_01v8 0.42 0.15 n 17.5 VSS testb disa
+        xdisa_na nfet_01v8 0.42 0.15 n 19.6 disa sb_n VSS
+        xsb_n nfet_01v8 0.42 0.15 n 21.7 sb_n qbn VSS
+        xqbn_na nfet_01v8 1.0 0.15 n 23.8 qbn qb qbn_mid
+        xqbn_nb nfet_01v8 1.0 0.15 n 25.9 qbn_mid EN VSS
+        xqb_nm nfet_01v8 0.84 0.15 n 28.0 VSS testa_n qb_low
+        xqb_na nfet_01v8 0.84 0.15 n 30.1 qb_low CMPA qb
+        xqb_nc nfet_01v8 0.42 0.15 n 32.2 qb testb VSS
+        xqb_nb nfet_01v8 0.42 0.15 n 34.3 VSS q qb
+        xq_na nfet_01v8 0.42 0.15 n 36.4 VSS qb q
+        xsink_a nfet_01v8 0.42 0.15 n 38.5 VSS CMPA sink_a
+        xsn_n nfet_01v8 0.42 0.15 n 40.6 VSS CMPA sn
+        xq_nc nfet_01v8 1.26 0.15 n 42.7 q CMPB q_low
+        xq_nd nfet_01v8 1.26 0.15 n 44.8 q_low sn q_foot
+        xq_nm nfet_01v8 1.26 0.15 n 46.9 q_foot testb_n VSS
+        xq_nb nfet_01v8 0.42 0.15 n 49.0 q rst VSS
+        xclkn_n nfet_01v8 0.5 0.15 n 51.1 VSS q clk_n
+        xclk_n_0 nfet_01v8 1.0 0.15 n 53.2 VSS clk_n CLK
+        xclk_n_1 nfet_01v8 1.0 0.15 n 55.3 CLK clk_n VSS
+        xsa_n nfet_01v8 0.42 0.15 n 57.4 VSS clk_n sa_n
+        xdisb_na nfet_01v8 0.42 0.15 n 59.5 VSS sa_n disb
+        xdisb_nb nfet_01v8 0.42 0.15 n 61.6 VSS testa disb
+        xdis_b nfet_01v8 1.0 0.15 n 63.7 VSS disb RAMPB
+        xcbn_n nfet_01v8 0.42 0.15 n 65.8 VSS CMPB cmpb_n
+        xsink_b nfet_01v8 0.42 0.15 n 67.9 VSS CMPB sink_b
+        xtb_n nfet_01v8 0.42 0.15 n 70.0 VSS testb_n testb
+        xrst_nb nfet_01v8 0.84 0.15 n 72.1 VSS testa_n rst_mid
+        xrst_na nfet_01v8 0.84 0.15 n 74.2 rst_mid EN rst
+        xtest_sw nfet_01v8 1.0 0.15 n 76.3 RAMPA testa TNODE
+        xfeed_sa nfet_01v8 0.42 0.15 n 78.4 TNODE testa feed_a
+        xfeed_sc nfet_01v8 0.42 0.15 n 80.5 TNODE testa feed_c
+        xfeed_se nfet_01v8 0.42 0.15 n 82.6 TNODE testa feed_e
+        xfeed_sd nfet_01v8 0.42 0.15 n 84.7 TNODE testb feed_d
+        xfeed_sf nfet_01v8 0.42 0.15 n 86.8 TNODE testb feed_f
+        xfeed_sb nfet_01v8 0.42 0.15 n 88.9 TNODE testb feed_b
+        xtest_swb nfet_01v8 1.0 0.15 n 91.0 TNODE testb RAMPB
+        xphn_p pfet_01v8 0.84 0.15 p 3.15 VDD PHASE phase_n
+        xtan_pb pfet_01v8 0.84 0.15 p 5.25 VDD phase_n testa_n
+        xtan_pa pfet_01v8 0.84 0.15 p 7.35 testa_n TEST VDD
+        xta_p pfet_01v8 0.84 0.15 p 9.45 VDD testa_n testa
+        xtbn_pb pfet_01v8 0.84 0.15 p 11.55 VDD PHASE testb_n
+        xtbn_pa pfet_01v8 0.84 0.15 p 13.65 testb_n TEST VDD
+        xdisa_pb pfet_01v8 1.68 0.15 p 15.75 disa testb disa_mid
+        xdisa_pa pfet_01v8 1.68 0.15 p 17.85 disa_mid sb_n VDD
+        xsteer_b pfet_01v8_lvt 2.0 0.35 p 19.95 RAMPB sb_n ICHG
+        xsb_p pfet_01v8 0.84 0.15 p 22.05 sb_n qbn VDD
+        xqbn_pa pfet_01v8 1.0 0.15 p 24.15 VDD qb qbn
+        xqbn_pb pfet_01v8 1.0 0.15 p 26.25 qbn EN VDD
+        xqb_pm pfet_01v8 2.52 0.15 p 28.35 VDD testa_n qb_top
+        xqb_pa pfet_01v8 2.52 0.15 p 30.45 qb_top CMPA VDD
+        xqb_pc pfet_01v8 2.52 0.15 p 32.55 qb_top testb qb_mid
+        xqb_pb pfet_01v8 2.52 0.15 p 34.65 qb_mid q qb
+        xq_pa pfet_01v8 2.52 0.15 p 36.75 VDD qb q_top
+        xq_pb pfet_01v8 2.52 0.15 p 38.85 q_top rst q_mid
+        xsn_p pfet_01v8 0.84 0.15 p 40.95 VDD CMPA sn
+        xq_pd pfet_01v8 2.52 0.15 p 43.05 q_mid sn q
+        xq_pc pfet_01v8 2.52 0.15 p 45.15 q CMPB q_mid
+        xq_pm pfet_01v8 2.52 0.15 p 47.25 q_mid testb_n q
+        xclkn_p pfet_01v8 1.0 0.15 p 51.45 VDD q clk_n
+        xclk_p_0 pfet_01v8 2.0 0.15 p 53.55 VDD clk_n CLK
+        xclk_p_1 pfet_01v8 2.0 0.15 p 55.65 CLK clk_n VDD
+        xsa_p pfet_01v8 0.84 0.15 p 57.75 VDD clk_n sa_n
+        xsteer_a pfet_01v8_lvt 2.0 0.35 p 59.85 ICHG sa_n RAMPA
+        xdisb_pa pfet_01v8 1.68 0.15 p 61.95 VDD sa_n disb_mid
+        xdisb_pb pfet_01v8 1.68 0.15 p 64.05 disb_mid testa disb
+        xcbn_p pfet_01v8 0.84 0.15 p 66.15 VDD CMPB cmpb_n
+        xtb_p pfet_01v8 0.84 0.15 p 70.35 VDD testb_n testb
+        xrst_pb pfet_01v8 0.84 0.15 p 72.45 VDD testa_n rst
+        xrst_pa pfet_01v8 0.84 0.15 p 74.55 rst EN VDD
+        xpull_a pfet_01v8 0.42 0.15 p 78.05 VDD testb_n RAMPA
+        xpull_b pfet_01v8 0.42 0.15 p 82.25 VDD testa_n RAMPB
     }
-    # logic channel track of each net, counted up from the p row
-    set track {
-        TNODE 0
-        RAMPA 1
-        feed_a 1
-        testb 1
-        testb_mid 1
-        EN 2
-        RAMPB 2
-        disa_mid 2
-        feed_e 2
-        disa 3
-        disb_mid 3
-        feed_b 3
-        TEST 4
-        feed_c 4
-        rst 4
-        sa_n 5
-        sink_b 5
-        PHASE 6
-        feed_f 6
-        qbn 6
-        rst_mid 6
-        ICHG 7
-        CLK 8
-        CMPA 8
-        qb_mid 8
-        testa 9
-        feed_d 10
-        testb_n 10
-        cmpb_n 11
-        sn 11
-        disb 12
-        phase_n 12
-        qb_low 12
-        qb_top 12
-        sink_a 13
-        testa_n 13
-        q 14
-        qb 15
-        testa_mid 15
-        sb_n 16
-        clk_n 17
-        q_foot 18
-        q_low 18
-        qbn_mid 18
-        q_mid 19
-        q_top 19
-        CMPB 20
+    # logic channel wires: net, track counted up from the p row, columns with a via on it
+    set wires {
+        sb_n 0 {17.85 19.6 19.95 21.35}
+        q 0 {34.65 40.25 42 43.75 44.45 47.95 51.45}
+        sa_n 0 {58.45 59.5 59.85 61.95}
+        disb 0 {63.7 64.75 65.45}
+        TNODE 0 {77 77.7 79.8 81.9 84 85.75 86.1 88.2 90.3 92.6}
+        clk_n 1 {52.15 53.55 55.3 55.65 57.75}
+        EN 2 {1.4 25.9}
+        sn 2 {41.3 41.65 43.05}
+        disb_mid 2 {62.65 63.35}
+        cmpb_n 2 {66.5 66.85 80.15}
+        q_low 3 {43.4 44.1}
+        q_foot 3 {45.5 46.2}
+        feed_d 3 {49.35 85.4}
+        TEST 4 {1.4 7 7.35 13.3 13.65}
+        qb 4 {24.15 31.15 31.5 35.35 36.75}
+        sink_a 4 {39.2 84.35}
+        rst 5 {38.85 49 73.15 73.85 74.9 85.05}
+        PHASE 6 {1.4 2.8 3.15 11.2 11.55 68.25}
+        rst_mid 6 {72.8 73.5}
+        feed_b 6 {75.25 89.6}
+        disa_mid 7 {16.45 17.15}
+        qb_low 7 {28.7 29.4}
+        feed_f 7 {36.05 87.5}
+        phase_n 8 {3.5 3.85 4.9 5.25 18.55}
+        qbn 8 {22.05 23.1 23.45 24.85 25.55}
+        qb_top 8 {29.05 29.75 31.85}
+        qb_mid 8 {33.25 33.95}
+        q_top 8 {37.45 38.15}
+        q_mid 8 {39.55 42.35 45.85 46.55}
+        CLK 8 {52.85 53.9 54.25 54.6 54.95 92.6}
+        testa_mid 9 {5.6 6.3}
+        testb_n 9 {12.25 12.95 14 46.9 47.25 70 70.35 75.95 78.05}
+        feed_a 9 {79.1 92.05}
+        RAMPA 10 {2.1 14.7 60.55 75.6 78.75}
+        feed_e 10 {83.3 83.65}
+        testa_n 11 {5.95 6.65 7.7 8.05 9.1 9.45 28 28.35 72.1 72.45 82.25}
+        testb_mid 12 {11.9 12.6}
+        testb 12 {15.75 17.5 32.2 32.55 70.7 71.05 80.85 84.7 86.8 88.9 91}
+        testa 13 {9.8 10.15 61.6 64.05 69.65 76.3 78.4 80.5 82.6}
+        RAMPB 14 {19.25 64.4 82.95 91.7}
+        EN 15 {25.9 26.25 74.2 74.55}
+        qbn_mid 16 {24.5 25.2}
+        CMPA 16 {30.1 30.45 38.5 40.6 40.95}
+        CMPB 16 {42.7 45.15 63 65.8 66.15 67.9}
+        ICHG 17 {20.65 49.7 59.15}
+        sink_b 17 {68.6 79.45}
+        qb 18 {23.8 30.8 31.5 35 36.4}
+        sn 18 {41.3 44.8}
+        feed_c 18 {48.65 81.2}
+        disa 19 {15.05 15.4 18.2 18.9}
+        qbn 19 {21.7 23.1}
+        clk_n 19 {51.8 53.2 55.3 57.4}
+        disb 19 {60.2 62.3 63.7}
+        sb_n 20 {19.6 21}
+        q 20 {34.3 37.1 42 48.3 51.1}
+        sa_n 20 {58.1 59.5}
     }
     # p grid column where a net drops through the p row into the bank
     set drop {
-        sn 8.05
-        q 10.15
-        sink_a 10.85
-        feed_a 15.05
-        sa_n 15.75
-        testb_n 18.55
-        testa_n 20.65
-        PHASE 23.45
-        rst 25.55
-        phase_n 28.35
-        disa 30.45
-        qbn 31.15
-        qb 33.25
-        testa 33.95
-        testb 36.05
-        sb_n 38.15
-        disb 40.95
-        clk_n 43.75
-        CLK 45.85
+        testa_n 8.05
+        disa 15.05
+        phase_n 18.55
+        sb_n 19.95
+        qbn 23.45
+        qb 31.15
+        feed_f 36.05
+        q 40.25
+        sn 41.65
         feed_c 48.65
-        feed_d 58.45
-        TNODE 59.15
-        feed_f 68.95
-        cmpb_n 69.65
-        feed_e 73.85
-        sink_b 74.55
-        feed_b 79.45
+        feed_d 49.35
+        CLK 52.85
+        clk_n 53.55
+        sa_n 59.85
+        disb 65.45
+        PHASE 68.25
+        testa 69.65
+        feed_b 75.25
+        testb_n 75.95
+        sink_b 79.45
+        cmpb_n 80.15
+        testb 80.85
+        feed_e 83.65
+        sink_a 84.35
+        rst 85.05
+        TNODE 85.75
+        feed_a 92.05
     }
     # bank channel track of each net, counted up from the resistor heads
     set bank_track {
         phase_n 0
+        sink_b 0
         PHASE 1
         feed_e 1
-        feed_d 2
+        clk_n 2
+        disa 2
+        disb 2
+        feed_b 2
+        feed_c 2
+        feed_f 2
+        q 2
+        qb 2
+        qbn 2
+        sa_n 2
+        sb_n 2
         testa 2
-        testb 2
-        testb_n 2
+        testa_n 2
+        CLK 3
+        cmpb_n 3
         sn 3
-        clk_n 4
-        q 4
-        sink_a 5
-        disa 6
-        disb 6
-        sink_b 6
-        testa_n 6
-        feed_a 7
-        feed_c 8
-        sa_n 8
-        feed_f 9
-        qbn 9
-        rst 9
-        cmpb_n 10
-        qb 10
-        sb_n 10
-        CLK 11
-        feed_b 12
+        testb_n 3
+        feed_a 4
+        feed_d 4
+        sink_a 4
+        testb 4
+        rst 5
     }
     # name l strips x of the first strip, net at the first strip, net at the last
     set bank {
         xhold_phase_n 672.0 6 2.595 phase_n PHASE
-        xhold_testb_n 672.0 6 7.575 testb_n PHASE
-        xhold_testa_n 672.0 6 12.555 testa_n phase_n
-        xhold_rst 672.0 6 17.535 rst PHASE
-        xhold_sn 672.0 6 22.515 sn PHASE
-        xhold_testa 672.0 6 27.495 testa PHASE
-        xhold_qb 672.0 6 32.475 qb PHASE
-        xhold_disa 672.0 6 37.455 disa VDD
-        xhold_q 672.0 6 42.435 q phase_n
-        xhold_sa_n 672.0 6 47.415 sa_n phase_n
-        xhold_qbn 672.0 6 52.395 qbn phase_n
-        xhold_testb 672.0 6 57.375 testb phase_n
-        xhold_sb_n 672.0 6 62.355 sb_n PHASE
-        xhold_clk_n 672.0 6 67.335 clk_n PHASE
-        xhold_disb 672.0 6 72.315 disb VDD
-        xhold_clk 672.0 6 77.295 CLK phase_n
-        xfeed_ra 34.0 2 82.275 feed_a sink_a
-        xfeed_rf 134.0 2 83.935 sn feed_f
-        xfeed_rd 134.0 2 85.595 clk_n feed_d
-        xfeed_rc 134.0 2 87.255 CLK feed_c
-        xfeed_re 134.0 2 88.915 cmpb_n feed_e
-        xfeed_rb 34.0 2 90.575 feed_b sink_b
+        xhold_testa_n 672.0 6 7.575 testa_n phase_n
+        xhold_disa 672.0 6 12.555 VDD disa
+        xhold_sb_n 672.0 6 17.535 PHASE sb_n
+        xhold_qbn 672.0 6 22.515 qbn phase_n
+        xhold_qb 672.0 6 27.495 PHASE qb
+        xfeed_rf 134.0 2 32.475 feed_f sn
+        xhold_sn 672.0 6 34.135 PHASE sn
+        xhold_q 672.0 6 39.115 phase_n q
+        xfeed_rc 134.0 2 44.095 feed_c CLK
+        xhold_clk 672.0 6 45.755 phase_n CLK
+        xfeed_rd 134.0 2 50.735 feed_d clk_n
+        xhold_clk_n 672.0 6 52.395 PHASE clk_n
+        xhold_sa_n 672.0 6 57.375 phase_n sa_n
+        xhold_disb 672.0 6 62.355 VDD disb
+        xhold_testa 672.0 6 67.335 PHASE testa
+        xhold_testb_n 672.0 6 72.315 PHASE testb_n
+        xhold_testb 672.0 6 77.295 phase_n testb
+        xhold_rst 672.0 6 82.275 PHASE rst
+        xfeed_ra 34.0 2 87.255 sink_a feed_a
+        xfeed_re 134.0 2 88.915 feed_e cmpb_n
+        xfeed_rb 34.0 2 90.575 sink_b feed_b
     }
-    # pads on n grid columns along the top edge
     set top_pads {
         RAMPA 2.1
         CMPA 30.1
@@ -229,11 +237,11 @@ proc thevix_latch {} {
         RAMPB 91.7
     }
     set side_pads {
-        EN left
-        TEST left
-        PHASE left
-        CLK right
-        TNODE right
+        EN left 2
+        TEST left 4
+        PHASE left 6
+        CLK right 8
+        TNODE right 0
     }
     set vdd_pads {4.0 47.0 90.0}
 
@@ -265,7 +273,6 @@ proc thevix_latch {} {
 
     # logic rows
     set columns [dict create]
-    set side_columns [dict create]
     foreach {name model w l row x left gate right} $devices {
         if {$row eq "n"} {
             # the generator shifts its origin off the diffusion centre when the gate contact is on one side only
@@ -315,8 +322,8 @@ proc thevix_latch {} {
         dict set pads $net [list metal2 [expr {$x - 0.4}] $top_pad_y1 [expr {$x + 0.4}] $height]
         dict lappend columns $net [list $x [expr {$height - 0.4}]]
     }
-    foreach {net side} $side_pads {
-        set y [expr {$logic_base + [dict get $track $net] * $pitch}]
+    foreach {net side index} $side_pads {
+        set y [expr {$logic_base + $index * $pitch}]
         if {$side eq "left"} {
             set x 1.4
             dict set pads $net [list metal2 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]]
@@ -326,22 +333,16 @@ proc thevix_latch {} {
             dict set pads $net [list metal2 [expr {$width - 0.8}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]]
             latch_rect metal2 $x [expr {$y - 0.13}] [expr {$width - 0.4}] [expr {$y + 0.13}]
         }
-        latch_via $x $y
-        lappend side_columns $net $x
+        dict lappend columns $net [list $x $y]
     }
 
     # logic channel
-    foreach {net index} $track {
+    set levels [dict create]
+    foreach {net index xs} $wires {
         set y [expr {$logic_base + $index * $pitch}]
-        set xs {}
-        foreach point [dict get $columns $net] {
-            lassign $point x end
-            latch_rect metal2 [expr {$x - 0.07}] [expr {min($y, $end)}] [expr {$x + 0.07}] [expr {max($y, $end)}]
+        foreach x $xs {
+            dict lappend levels [list $net [format %.3f $x]] $y
             latch_via $x $y
-            lappend xs $x
-        }
-        if {[dict exists $side_columns $net]} {
-            lappend xs [dict get $side_columns $net]
         }
         # vias of one net on neighbouring n and p columns sit closer than the met2 spacing, so join them
         set xs [lsort -real $xs]
@@ -350,7 +351,31 @@ proc thevix_latch {} {
                 latch_rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
             }
         }
-        latch_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
+        latch_rect metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.13}]
+    }
+
+    # columns, each from its device, pad or drop through every wire of its net that has a via on it
+    set spans $levels
+    dict for {net points} $columns {
+        foreach point $points {
+            lassign $point x end
+            set key [list $net [format %.3f $x]]
+            if {![dict exists $levels $key]} {
+                error "no wire of $net takes the column at $x"
+            }
+            dict lappend spans $key $end
+        }
+    }
+    # vias closer than two via heights on one column are joined at via width, so that no notch is left between them
+    dict for {key ys} $spans {
+        set x [lindex $key 1]
+        set ys [lsort -real $ys]
+        latch_rect metal2 [expr {$x - 0.07}] [lindex $ys 0] [expr {$x + 0.07}] [lindex $ys end]
+        foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+            if {$high - $low < 0.8} {
+                latch_rect metal2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+            }
+        }
     }
 
     # resistor bank
