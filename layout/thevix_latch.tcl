@@ -79,11 +79,11 @@ proc thevix_latch {} {
         xsteer_a pfet_01v8_lvt 2.0 0.35 p 59.85 ICHG sa_n RAMPA
         xdisb_pa pfet_01v8 1.68 0.15 p 61.95 VDD sa_n disb_mid
         xdisb_pb pfet_01v8 1.68 0.15 p 64.05 disb_mid testa disb
-        xcbn_p pfet_01v8 0.84 0.15 p 66.15 VDD CMPB cmpb_n
+        xpull_a pfet_01v8 0.42 0.15 p 66.15 VDD testb_n RAMPA
+        xcbn_p pfet_01v8 0.84 0.15 p 68.25 VDD CMPB cmpb_n
         xtb_p pfet_01v8 0.84 0.15 p 70.35 VDD testb_n testb
         xrst_pb pfet_01v8 0.84 0.15 p 72.45 VDD testa_n rst
         xrst_pa pfet_01v8 0.84 0.15 p 74.55 rst EN VDD
-        xpull_a pfet_01v8 0.42 0.15 p 78.05 VDD testb_n RAMPA
         xpull_b pfet_01v8 0.42 0.15 p 82.25 VDD testa_n RAMPB
     }
     # logic channel wires: net, track counted up from the p row, columns with a via on it
@@ -95,48 +95,48 @@ proc thevix_latch {} {
         TNODE 0 {77 77.7 79.8 81.9 84 85.75 86.1 88.2 90.3 92.6}
         clk_n 1 {52.15 53.55 55.3 55.65 57.75}
         EN 2 {1.4 25.9}
+        sink_a 2 {36.05 39.2}
         sn 2 {41.3 41.65 43.05}
-        disb_mid 2 {62.65 63.35}
-        cmpb_n 2 {66.5 66.85 80.15}
-        q_low 3 {43.4 44.1}
-        q_foot 3 {45.5 46.2}
-        feed_d 3 {49.35 85.4}
         TEST 4 {1.4 7 7.35 13.3 13.65}
         qb 4 {24.15 31.15 31.5 35.35 36.75}
-        sink_a 4 {39.2 84.35}
-        rst 5 {38.85 49 73.15 73.85 74.9 85.05}
-        PHASE 6 {1.4 2.8 3.15 11.2 11.55 68.25}
-        rst_mid 6 {72.8 73.5}
-        feed_b 6 {75.25 89.6}
-        disa_mid 7 {16.45 17.15}
-        qb_low 7 {28.7 29.4}
-        feed_f 7 {36.05 87.5}
-        phase_n 8 {3.5 3.85 4.9 5.25 18.55}
-        qbn 8 {22.05 23.1 23.45 24.85 25.55}
+        q_low 5 {43.4 44.1}
+        q_foot 5 {45.5 46.2}
+        disb_mid 5 {62.65 63.35}
+        cmpb_n 5 {66.5 68.95}
+        PHASE 6 {1.4 2.8 3.15 10.85 11.2 11.55}
+        qbn 6 {22.05 23.1 23.45 24.85 25.55}
+        qb_low 6 {28.7 29.4}
+        rst 6 {38.85 49 73.15 73.85 74.9 75.25}
+        EN 7 {25.9 26.25 74.2 74.55}
+        disa_mid 8 {16.45 17.15}
+        qbn_mid 8 {24.5 25.2}
         qb_top 8 {29.05 29.75 31.85}
         qb_mid 8 {33.25 33.95}
         q_top 8 {37.45 38.15}
         q_mid 8 {39.55 42.35 45.85 46.55}
-        CLK 8 {52.85 53.9 54.25 54.6 54.95 92.6}
-        testa_mid 9 {5.6 6.3}
-        testb_n 9 {12.25 12.95 14 46.9 47.25 70 70.35 75.95 78.05}
-        feed_a 9 {79.1 92.05}
-        RAMPA 10 {2.1 14.7 60.55 75.6 78.75}
+        CLK 8 {53.9 54.25 54.6 54.95 92.6}
+        RAMPA 9 {2.1 14.7 60.55 66.85 75.6}
+        feed_a 9 {78.75 79.1}
+        feed_c 9 {80.15 81.2}
+        feed_d 9 {84.35 85.4}
+        testa_n 10 {5.95 6.65 7.7 8.05 9.1 9.45 28 28.35 72.1 72.45 82.25}
         feed_e 10 {83.3 83.65}
-        testa_n 11 {5.95 6.65 7.7 8.05 9.1 9.45 28 28.35 72.1 72.45 82.25}
-        testb_mid 12 {11.9 12.6}
-        testb 12 {15.75 17.5 32.2 32.55 70.7 71.05 80.85 84.7 86.8 88.9 91}
-        testa 13 {9.8 10.15 61.6 64.05 69.65 76.3 78.4 80.5 82.6}
-        RAMPB 14 {19.25 64.4 82.95 91.7}
-        EN 15 {25.9 26.25 74.2 74.55}
-        qbn_mid 16 {24.5 25.2}
+        feed_f 10 {85.05 87.5}
+        feed_b 10 {89.6 92.05}
+        phase_n 11 {3.5 3.85 4.9 5.25}
+        testb_mid 11 {11.9 12.6}
+        testb 11 {15.75 17.5 32.2 32.55 70.7 71.05 80.85 84.7 86.8 88.9 91}
+        testa_mid 12 {5.6 6.3}
+        testa 12 {9.8 10.15 61.6 64.05 69.65 76.3 78.4 80.5 82.6}
+        RAMPB 13 {19.25 64.4 82.95 91.7}
+        testb_n 14 {12.25 12.95 14 46.9 47.25 66.15 70 70.35}
+        rst_mid 14 {72.8 73.5}
+        ICHG 15 {20.65 49.7 59.15}
+        sink_b 15 {68.6 75.95}
         CMPA 16 {30.1 30.45 38.5 40.6 40.95}
-        CMPB 16 {42.7 45.15 63 65.8 66.15 67.9}
-        ICHG 17 {20.65 49.7 59.15}
-        sink_b 17 {68.6 79.45}
+        CMPB 16 {42.7 45.15 63 65.8 67.9 68.25}
         qb 18 {23.8 30.8 31.5 35 36.4}
         sn 18 {41.3 44.8}
-        feed_c 18 {48.65 81.2}
         disa 19 {15.05 15.4 18.2 18.9}
         qbn 19 {21.7 23.1}
         clk_n 19 {51.8 53.2 55.3 57.4}
@@ -147,62 +147,62 @@ proc thevix_latch {} {
     }
     # p grid column where a net drops through the p row into the bank
     set drop {
+        phase_n 5.25
         testa_n 8.05
+        PHASE 10.85
         disa 15.05
-        phase_n 18.55
         sb_n 19.95
         qbn 23.45
         qb 31.15
-        feed_f 36.05
+        sink_a 36.05
         q 40.25
         sn 41.65
-        feed_c 48.65
-        feed_d 49.35
-        CLK 52.85
         clk_n 53.55
+        CLK 54.25
         sa_n 59.85
         disb 65.45
-        PHASE 68.25
+        cmpb_n 68.95
         testa 69.65
-        feed_b 75.25
-        testb_n 75.95
-        sink_b 79.45
-        cmpb_n 80.15
+        testb_n 70.35
+        rst 75.25
+        sink_b 75.95
+        feed_a 78.75
+        feed_c 80.15
         testb 80.85
         feed_e 83.65
-        sink_a 84.35
-        rst 85.05
+        feed_d 84.35
+        feed_f 85.05
         TNODE 85.75
-        feed_a 92.05
+        feed_b 92.05
     }
     # bank channel track of each net, counted up from the resistor heads
     set bank_track {
+        feed_a 0
+        feed_b 0
         phase_n 0
-        sink_b 0
         PHASE 1
         feed_e 1
-        clk_n 2
         disa 2
-        disb 2
-        feed_b 2
-        feed_c 2
         feed_f 2
-        q 2
         qb 2
         qbn 2
-        sa_n 2
         sb_n 2
-        testa 2
         testa_n 2
-        CLK 3
-        cmpb_n 3
+        feed_c 3
         sn 3
-        testb_n 3
-        feed_a 4
-        feed_d 4
         sink_a 4
-        testb 4
-        rst 5
+        CLK 5
+        cmpb_n 5
+        disb 5
+        q 5
+        sa_n 5
+        feed_d 6
+        clk_n 7
+        rst 7
+        testa 7
+        testb 8
+        testb_n 8
+        sink_b 9
     }
     # name l strips x of the first strip, net at the first strip, net at the last
     set bank {
