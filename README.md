@@ -94,7 +94,7 @@ fault-free circuit, read 1.9 us after test entry and 2 us after the phase change
 
 ## Getting started
 
-The kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog and `signoff` must be installed. `signoff`
+The kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog, Magic and `signoff` must be installed. `signoff`
 is the project's sign-off tool. Its last line gives the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -106,8 +106,8 @@ Pass the tests:
 
     make test
 
-`.ci/run` installs what it needs, runs `make test`, builds the logic and runs `signoff run` on
-every configuration in `signoff/`, then prints `signoff/pending`, its wall time and the CPU time of
+`.ci/run` installs what it needs, runs `make test`, builds the logic, draws and extracts the core
+and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`, its wall time and the CPU time of
 itself and every child process, in minutes.
 
 ## Make targets
@@ -119,10 +119,17 @@ itself and every child process, in minutes.
 | `make faultscan` | fault coverage of the self-test over both phases, its report and node ranking in `build/faultscan/` and the per-fault table beside the run |
 | `make bist CORNER=sf SEEDS=30` | self-test flag on the fault-free circuit in both phases over mismatch seeds and temperature |
 | `make drift CORNER=ss TEMP=85 VDD=1.62` | drift from the 27 C, 1.8 V trim |
-| `make layout`, `make extract`, `make datasheet` | not built yet |
+| `make layout` | GDS of the comparator, the latch and the core in `build/layout/`, drawn by Magic with the kit's device generators |
+| `make extract` | flat netlist of the drawn core with its wiring capacitance, `build/layout/thevix_core.spice` |
+| `make layout-plot` | `doc/thevix_core_layout.png` from the built core |
+| `make datasheet` | not built yet |
 
 A wrong corner, a temperature outside -40 to 85 C, a code outside 0 to 63 or a seed count below 1
 stops with a message and a non-zero exit, and writes nothing.
+
+The `osc`, `trim`, `drift`, `faultscan` and `bist` targets simulate the schematic, whose core has
+no wiring, so their frequencies run about 7% above the extracted core's at tt. The sign-off
+benches simulate the core as extracted from `build/layout` in the same run.
 
 ## Files
 
@@ -132,5 +139,6 @@ stops with a message and a non-zero exit, and writes nothing.
 | `rtl/` | trim logic in SystemVerilog |
 | `benches/` | ngspice decks and command benches run by `signoff` |
 | `thevix/` | measurement and deck code in Python, tested in `tests/` |
-| `signoff/` | sign-off configuration, the locked limits and the list of open items |
+| `layout/` | Magic scripts that draw the core's cells, the extraction script and the layout plot |
+| `signoff/` | sign-off configurations (`thevix.toml` for the macro's rows, `core.toml` for the drawn core), the locked limits and the list of open items |
 | `doc/` | design review and failure notes |
