@@ -1113,3 +1113,93 @@ current and VTH move by under 0.4%, while the delay falls from 3.75 ns at 1.62 V
 1.98 V at fs, against 2.64 and 2.17 ns at sf. The PMOS are slow at fs and the comparators have PMOS
 input pairs, which is the likely cause. The delay was not split further. The worst drift, -1.68%
 at fs, -40 C and 1.62 V, is the crossing closest to the stretch limit.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/thevix_comparator.tcl``, ``layout/thevix_latch.tcl`` and
+``layout/thevix_core.tcl`` in Magic with the kit's device generators, and is listed whole as the
+leaf ``thevix_core``, so every bench of ``signoff/thevix.toml`` simulates the core that the same
+run extracts. ``signoff/core.toml`` checks the three cells by DRC in KLayout and Magic and by LVS.
+Four schematic changes came with the layout:
+
+- The two steering switches moved from the DAC into the latch, so the drawn core holds every ramp
+  switch and the DAC's output (ICHG) is a core port. The DAC sweep and the loop bench load the DAC
+  with a copy of the steering switch. The fault list and the coverage at tt stayed at 417 of 738,
+  56.504% (``signoff sim signoff/thevix.toml faultscan --corner tt --schematic``).
+- The estimated wire loads of the core and the latch (20 fF on each ramp, 2 to 10 fF on the latch
+  nodes, VTH and TNODE) are gone. Ideal capacitors fail LVS, and the extraction supplies the wiring.
+- The 57 test-load segments are 0.51 um long instead of 0.5 um. Magic's full rules read the kit
+  generator's 0.5 um res_high_po body as 0.34 um and flag every segment under P+poly.1a (57
+  errors), while the KLayout deck passes it. The test node moved from 0.2994 to 0.3003 V at tt
+  (``failsafe`` bench, schematic).
+- The comparator's NMOS mirror and gain devices are now nfet_01v8_lvt, and its input devices are
+  described as two 2 um halves (nf=2), as drawn. See below.
+
+Layout errors met on the way, each found by ``signoff run signoff/core.toml --only drc,lvs`` and
+fixed in the script:
+
+- A via landing in the comparator left a 0.025 um notch beside a met1 track (1 error in KLayout,
+  3 in Magic). The track was widened.
+- LVS drops a dummy only when its four terminals share one net, so the comparator's dummies,
+  first drawn in the pair's diffusion with source and drain on a pair node, counted as devices.
+  They now stand apart with every terminal on VDD.
+- Vias of one net on neighbouring latch columns, 0.35 um apart, broke met2 spacing (66 errors in
+  Magic, 11 in KLayout, and later 26 and 12). They are joined in met2.
+- A via3 stacked on a via2 gave 125 Magic errors, because Magic does not stack those contacts in
+  one cell. The via3 now sits 0.45 um along its landing.
+- Magic 8.3.629 drops the RPM layer of a res_high_po cell that it writes to GDS a second time in
+  one session, and the core's GDS then extracted the latch's resistors as res_generic_po. Each GDS
+  is now written by a Magic session of its own.
+
+The first extraction put 58.8 fF on each ramp. A lone generated cap_mim_m3_1 of 22.35 um already
+extracts 44.5 fF between its plates beside the device itself. Magic's rules count met4 over met3
+inside the capacitor at 84 aF/um2, although the MIM plate between them shields it, so that part
+was counted twice. The top plates are now contacted by a met4 strip (ccov 10) instead of a full
+met4 cover, and each ramp carries 28.05 and 26.19 fF of wiring, of which about 7 fF is still that
+overlap (``signoff extract signoff/core.toml thevix_core``, summed Cw lines).
+
+The loop delay, from one ramp crossing VTH to the other ramp's start (``benches/core.sp``), was
+5.94 ns on that extraction against 2.63 ns on the schematic. Runs of the extracted netlist with
+groups of its wiring capacitors removed (scratch decks of ``benches/core.sp`` at tt) split the
+excess: the latch's nets 1.9 ns, the comparators' inner nets 0.87 ns, the rest about 0.8 ns with
+no wiring at all giving 2.39 ns. The latch's logic nets carried 20 to 40 fF each, mostly coupling
+between neighbours of one 21-track channel across its 94 um width, on near-minimum gates. The
+latch was replaced in loop order with short split tracks and each hold resistor under its node,
+which cut q from 39.6 to 14.3 fF, sn from 35.6 to 9.9 fF and sa_n from 31.6 to 6.8 fF (cell
+alone). The delay fell to 4.28 ns. One intermediate version was 0.42 ns slower although every loop
+net was lighter, because ramp A had picked up 2.2 fF of coupling to CLK, whose falling edge kicked
+the ramp down by about 3.7 mV at its start. The ramp wires now keep off the clock's track.
+
+With the extracted core, the self-test raised a false flag at tt, 85 C, in one of 90 mismatch
+runs: phase a's node read 0.240 V against about 0.30 V. Comparator A's output sat at 1.45 V with
+its input at 0.255 V and VTH at 0.457 V. The NMOS diode needed 0.82 V at 85 C, which put both
+input devices in triode, so the stage lost its gain and the sink of the test node closed a loop at
+that level. The kit's models follow the finger width, so the schematic's single 4 um input
+devices did not behave as the drawn 2 um halves: the same schematic with 2 um halves also flagged
+(1 of 30 at 85 C, ``bist`` with ``--schematic --at temp=85``), and two 4 um halves a side still
+flagged. Low-vt mirror and gain devices lower the diode by about 0.1 V and
+cleared it (30 of 30 at 85 C on the schematic, 90 of 90 at tt on the extraction), with the
+schematic delay at 2.52 ns. The extracted delay is now 4.04 ns.
+
+The ramp capacitors were sized for equal reach at ss_cold and ff_hot with 20 fF of estimated
+wiring and the schematic delay. On the first extraction, code 63 reached only 7.888 MHz at ss_cold
+and ``trimmed_frequency`` missed there. They are now 21.77 um a side (0.96 pF), which gives a
+reach of 6.48% at ss_cold and 5.57% at ff_hot on the extraction (``trim`` bench at each corner).
+
+Schematic against extraction at tt, both with 21.77 um capacitors and low-vt comparator loads
+(``signoff sim signoff/core.toml core --corner tt`` and ``signoff sim signoff/thevix.toml trim``
+and ``drift --corner tt``, with and without ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Half period, 7.95 uA and 0.4668 V
+     - 59.451 ns
+     - 63.598 ns
+   * - Loop delay, 7.95 uA and 0.4668 V
+     - 2.52 ns
+     - 4.04 ns

@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description="PNG of a built cell's layout")
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--width", type=int, default=1600)
+    parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
     root = os.environ.get("PDK_ROOT")
