@@ -1203,3 +1203,28 @@ and ``drift --corner tt``, with and without ``--schematic``):
    * - Loop delay, 7.95 uA and 0.4668 V
      - 2.52 ns
      - 4.04 ns
+   * - Frequency at code 32, 27 C, 1.8 V
+     - 8.4283 MHz
+     - 7.8796 MHz
+   * - Trimmed code and frequency
+     - 25, 7.9680 MHz
+     - 34, 8.0054 MHz
+   * - Drift at -40 C, 1.62 V
+     - -0.873%
+     - -0.721%
+   * - Drift at -40 C, 1.98 V
+     - -0.105%
+     - +0.148%
+   * - Drift at 85 C, 1.62 V
+     - -0.201%
+     - -0.579%
+   * - Drift at 85 C, 1.98 V
+     - -0.303%
+     - -0.478%
+
+The extraction lowers the frequency by 6.5% at code 32, of which the ramps' 27 fF of wiring gives
+about 2.6% and the longer loop delay most of the rest. It moves the drift by 0.38 points at most,
+hot at 1.62 V, where the 1.5 ns that the latch's wiring and the comparators' inner nets add to the
+loop delay slows further. On the extraction the worst drift over the three corners is -1.04%
+(ss_cold, 85 C, 1.62 V), against -1.14% on the schematic in the last run before the core was
+drawn, so the threshold ladder was left as it is.
