@@ -50,7 +50,7 @@ def search_deck(setup, vvp):
     lines.append("cclk clk vss 50f")
     for name in ("out5", "out4", "out3", "out2", "out1", "out0", "done"):
         lines.append(f"cload_{name} {name} vss 10f")
-    lines.append(deck.COARSE_OPTIONS)
+    lines.append(deck.SEARCH_OPTIONS)
     probes = "v(clk) v(done) v(out5) v(out4) v(out3) v(out2) v(out1) v(out0) v(vdd)"
     lines.append(".control\nset num_threads=1\n"
                  f"save {probes}\n"

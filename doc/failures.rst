@@ -637,6 +637,12 @@ from 1 us after DONE (a stop at 145 us instead of 150 us moved the figure by und
 With the DAC groups as ``m=`` copies and the 57-segment load, the deck took 21.7 min of CPU at tt
 (code 35, +0.397%) and 20.4 min at ff_hot (code 7, -0.378%) when run alone.
 
+On the extracted core the deck took 21.5 to 22.7 min of CPU in CI, where it sets the wall time,
+and CI ran 30 min 4 s. The deck's ``trtol=7`` line, which had no effect, is replaced by ngspice's
+KLU solver. The first 20 us of the tt search deck of that CI run took 117 s of CPU with KLU against
+164 s with the default solver, run side by side, and CLK's mean period over its last 10 us differed
+by 0.003% (scratch copies of the run's deck, the same 158 edges).
+
 CPU time of the benches
 -----------------------
 

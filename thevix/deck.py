@@ -21,12 +21,13 @@ EDGE = 200e-12
 # about 0.01% of a 20 ps fixed-step run at a sixteenth of the time
 TRAN_STEP = "1n"
 TRAN_OPTIONS = ".options trtol=1"
-# benches that read an edge time, not a period, take a looser truncation error; ngspice holds trtol
-# at 1 in decks with XSPICE devices, so in the search deck this line has no effect
+# benches that read an edge time, not a period, take a looser truncation error
 COARSE_OPTIONS = ".options trtol=7"
 # the search bench runs the whole macro for 140 us and resolves one count in 128, so its ceiling is
-# 2 ns (doc/failures.rst, Search deck)
+# 2 ns; ngspice holds trtol at 1 in decks with XSPICE devices, and the KLU solver takes 29% less CPU
+# than the default one with CLK's mean period within 0.003% (doc/failures.rst, Search deck)
 SEARCH_STEP = "2n"
+SEARCH_OPTIONS = ".options klu"
 
 # the DAC's load in block runs: the core's steering switch to ramp a, closed
 STEERING_LOAD = ("xsteer_a rampa 0 ichg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58"

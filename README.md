@@ -141,4 +141,4 @@ benches simulate the core as extracted from `build/layout` in the same run.
 | `thevix/` | measurement and deck code in Python, tested in `tests/` |
 | `layout/` | Magic scripts that draw the core's cells, the extraction script and the layout plot |
 | `signoff/` | sign-off configurations (`thevix.toml` for the macro's rows, `core.toml` for the drawn core), the locked limits and the list of open items |
-| `doc/` | design review and failure notes |
+| `doc/` | design review, failure notes and the plot of the drawn core (`thevix_core_layout.png`, made by `make layout-plot`) |
