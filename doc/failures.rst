@@ -642,6 +642,8 @@ and CI ran 30 min 4 s. The deck's ``trtol=7`` line, which had no effect, is repl
 KLU solver. The first 20 us of the tt search deck of that CI run took 117 s of CPU with KLU against
 164 s with the default solver, run side by side, and CLK's mean period over its last 10 us differed
 by 0.003% (scratch copies of the run's deck, the same 158 edges).
+With KLU the deck took 14.9 to 16.1 min of CPU, and CI ran 23 min 15 s and 124.2 CPU-minutes
+(commit 096935f, where the fault scan with the low-vt comparator loads gave 56.369% at tt).
 
 CPU time of the benches
 -----------------------

@@ -4,7 +4,7 @@ thevix is a trimmed 8 MHz RC relaxation oscillator hard macro for SKY130. It giv
 microcontroller its system clock, held within 1% after one trim at 27 C, and carries a DC
 self-test that a production tester reads before trimming. A V-to-I converter forces the 1.0 V
 reference across a poly resistor string, a 6-bit PMOS ratio DAC scales a copy of that current, and
-the result charges two 1 pF MIM ramp capacitors in turn. Each ramp is compared with a threshold
+the result charges two 0.96 pF MIM ramp capacitors in turn. Each ramp is compared with a threshold
 taken from the same reference, so the reference cancels to first order. A successive-approximation
 search sets the DAC code against the tester's reference clock. In test mode the oscillator stands
 still and a power-gated window checker reads one DC node.
@@ -27,45 +27,59 @@ still and a power-gated window checker reads one DC node.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 960f009 (2026-12-25, verdict SIGNOFF OPEN,
-23 min 25 s on 8 cores, 121.2 CPU-minutes), copied from that run's `build/signoff/thevix/spec/table.md`
-with a Source column added. Every figure comes from transistor-level simulation of the schematic;
-no model and no extracted layout exist yet, so the two rows that the specification binds to the
-extracted core are met on the schematic only. Rows marked missed or not measured stand in
-`signoff/pending` with their reasons. The same run's fault scan at tt gives the converter's and
-the DAC's coverage as extra figures, 43.1% and 26.2%, read in phase a only.
+Figures from `.ci/run` on a clean clone of commit 096935f (2026-12-25, 23 min 15 s on 8 cores,
+124.2 CPU-minutes), copied from that run's `build/signoff/thevix/spec/table.md` with a Source
+column added. The verdict was SIGNOFF OPEN for `signoff/thevix.toml`, with every failure listed in
+`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every figure comes from transistor-level
+simulation. The benches of the ramp core simulate the core as extracted from its layout in the
+same run, with wiring capacitance, and the converter, DAC and checker as schematics. signoff
+prints these rows as "met on the schematic", while each run's netlist holds `thevix_core` as
+"extracted by Magic" (read in the trim, drift, search and bist runs). The fault scan reads the
+schematic core, as its row asks, and gives the converter's and the DAC's coverage as extra figures,
+43.1% and 26.2%, read in phase a only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed frequency at the model's chosen code, 1.8 V, 27 C, extracted core | at least 7.92, at most 8.08 | 8.0288 | MHz | tt temp=27 vdd=1.8 | 7.9713 | 8.0288 | met on the schematic | schematic |
-| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | -1.1375 | % | ss_cold temp=-40 vdd=1.62 | -1.1375 | 0.26293 | met on the schematic | schematic |
-| Drift after trim, stretch goal | at least -2, at most 2 | -1.1375 | % | ss_cold temp=-40 vdd=1.62 | -1.1375 | 0.26293 | met on the schematic (stretch) | schematic |
-| Trim range below mid-code, (1 - f(0)/f(32)) x 100 | at least 20 | 22.741 | % | ff_hot temp=27 vdd=1.8 | 22.741 | 22.762 | met on the schematic | schematic |
-| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 28.181 | % | ff_hot temp=27 vdd=1.8 | 28.181 | 28.232 | met on the schematic | schematic |
-| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 5.8723 | % | ss_cold temp=27 vdd=1.8 | 5.8723 | 24.324 | met on the schematic | schematic |
-| Smallest frequency step between adjacent codes | at least 0 | 0.80036 | % | ff_hot temp=27 vdd=1.8 | 0.80036 | 0.80129 | met on the schematic | schematic |
-| Largest frequency step between adjacent codes | at most 0.9 | 0.81734 | % | tt temp=27 vdd=1.8 | 0.81622 | 0.81734 | met on the schematic | schematic |
-| Supply current, oscillating at the highest code, checker off, logic idle | at most 140 | 124.48 | uA | tt | 124.48 | 124.48 | met on the schematic | schematic |
-| Time from enable to the first edge whose period is within 2% of the final period | at most 2 | 0.52443 | us | ff_hot | 0.48854 | 0.52443 | met on the schematic | schematic |
-| Time for the self-biased reference current to settle within 1% of its final value, from enable and from a supply ramp | at most 2 | 0.35696 | us | ss_cold | 0.15225 | 0.35696 | met on the schematic | schematic |
+| Trimmed frequency at the model's chosen code, 1.8 V, 27 C, extracted core | at least 7.92, at most 8.08 | 7.9928 | MHz | ff_hot temp=27 vdd=1.8 | 7.9928 | 8.0054 | met on the schematic | extracted core, other blocks schematic |
+| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | -1.0397 | % | ss_cold temp=85 vdd=1.62 | -1.0397 | 0.19999 | met on the schematic | extracted core, other blocks schematic |
+| Drift after trim, stretch goal | at least -2, at most 2 | -1.0397 | % | ss_cold temp=85 vdd=1.62 | -1.0397 | 0.19999 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Trim range below mid-code, (1 - f(0)/f(32)) x 100 | at least 20 | 22.528 | % | ff_hot temp=27 vdd=1.8 | 22.528 | 22.574 | met on the schematic | extracted core, other blocks schematic |
+| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 27.788 | % | ff_hot temp=27 vdd=1.8 | 27.788 | 27.88 | met on the schematic | extracted core, other blocks schematic |
+| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 5.5749 | % | ff_hot temp=27 vdd=1.8 | 5.5749 | 23.737 | met on the schematic | extracted core, other blocks schematic |
+| Smallest frequency step between adjacent codes | at least 0 | 0.79111 | % | ff_hot temp=27 vdd=1.8 | 0.79111 | 0.79301 | met on the schematic | extracted core, other blocks schematic |
+| Largest frequency step between adjacent codes | at most 0.9 | 0.8089 | % | tt temp=27 vdd=1.8 | 0.80678 | 0.8089 | met on the schematic | extracted core, other blocks schematic |
+| Supply current, oscillating at the highest code, checker off, logic idle | at most 140 | 127.7 | uA | tt | 127.7 | 127.7 | met on the schematic | extracted core, other blocks schematic |
+| Time from enable to the first edge whose period is within 2% of the final period | at most 2 | 0.5362 | us | ff_hot | 0.49072 | 0.5362 | met on the schematic | extracted core, other blocks schematic |
+| Time for the self-biased reference current to settle within 1% of its final value, from enable and from a supply ramp | at most 2 | 0.35644 | us | ss_cold | 0.15286 | 0.35644 | met on the schematic | extracted core, other blocks schematic |
 | Phase margin of the V-to-I loop at the lowest and highest codes | at least 45 | 92.428 | deg | ff_hot | 92.428 | 107.42 | met on the schematic | schematic |
 | Gain margin of the V-to-I loop at the lowest and highest codes | at least 10 | 14.576 | dB | ss_cold | 14.576 | 19.472 | met on the schematic | schematic |
-| Self-test flag on the fault-free circuit in test mode, 30 mismatch seeds | at most 0 | 0 |  | tt temp=-40 sample 1 | 0 | 0 | met on the schematic | schematic |
-| Share of the oscillator's fault list that raises the self-test flag, schematic | at least 50 | 56.504 | % | tt | 56.504 | 56.504 | met on the schematic | schematic |
-| Fault coverage at every corner, stretch goal | at least 75 | 56.369 | % | ss_cold | 56.369 | 57.182 | missed on the schematic (stretch) | schematic |
-| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | 0.40308 | % | tt | 0.40308 | 0.40308 | met on the schematic | schematic |
-| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | 0.44613 | % | ff_hot | -0.26123 | 0.44613 | met on the schematic | schematic |
+| Self-test flag on the fault-free circuit in test mode, 30 mismatch seeds | at most 0 | 0 |  | tt temp=-40 sample 1 | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
+| Share of the oscillator's fault list that raises the self-test flag, schematic | at least 50 | 56.369 | % | tt | 56.369 | 56.369 | met on the schematic | schematic |
+| Fault coverage at every corner, stretch goal | at least 75 | 56.369 | % | tt | 56.369 | 57.182 | missed on the schematic (stretch) | schematic |
+| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | 0.1408 | % | tt | 0.1408 | 0.1408 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
+| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | -0.5144 | % | ff_hot | -0.5144 | 0.1408 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
 | Model frequency against transistors at codes 0, 16, 32, 48, 63 and the chosen code | at least -0.3, at most 0.3 |  | % |  |  |  | not measured | none, not built yet |
 | Failed checks of the self-checking trim logic bench | at most 0 |  |  |  |  |  | not measured | none, not built yet |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | none, not built yet |
 | Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | none, not built yet |
 | Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | none, not built yet |
 | Routing and design-rule violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured | none, not built yet |
-| Time from TEST falling to the first edge whose period is within 2% of final | at most 2 | 0.25605 | us | ss_cold | 0.16782 | 0.25605 | met on the schematic | schematic |
-| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.34554 | % | ff_hot temp=27 vdd=1.8 | 0.34554 | 0.36505 | met on the schematic | schematic |
-| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 0.9919 | % | ff_hot temp=27 vdd=1.8 | 0.98461 | 0.9919 | missed on the schematic | schematic |
-| Self-test flag with PB shorted to VDD, as by a comparator tail's gate-source short | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
-| Self-test flag with EN low and TEST and CHK_EN high, the tester's read that the checker can flag | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
+| Time from TEST falling to the first edge whose period is within 2% of final | at most 2 | 0.25493 | us | ss_cold | 0.17014 | 0.25493 | met on the schematic | extracted core, other blocks schematic |
+| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.34156 | % | ff_hot temp=27 vdd=1.8 | 0.34156 | 0.3615 | met on the schematic | extracted core, other blocks schematic |
+| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 0.98049 | % | tt temp=27 vdd=1.8 | 0.97501 | 0.98049 | missed on the schematic | extracted core, other blocks schematic |
+| Self-test flag with PB shorted to VDD, as by a comparator tail's gate-source short | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
+| Self-test flag with EN low and TEST and CHK_EN high, the tester's read that the checker can flag | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
+
+The drawn core's own configuration gives, on the same extraction, zero DRC errors in KLayout and
+Magic, an LVS match for the comparator, the latch and the core, and this row:
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Ramp half period with the DAC's code-32 current (7.95 uA) and VTH (0.4668 V) of the typical corner | at least 60.6, at most 64.4 | 63.598 | ns | tt | met | extracted core |
+
+The layout of the core (112.5 x 183.0 um) is in `doc/thevix_core_layout.png`. The two ramp
+capacitors stand side by side at the top with the comparators between them, and the latch with its
+switches and the test-load and hold resistors fills the lower part.
 
 ## Self-test
 
