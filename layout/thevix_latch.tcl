@@ -5,6 +5,9 @@ proc thevix_latch {} {
     set width 94.0
     set logic_tracks 21
     set bank_tracks 13
+    # the device order was chosen by hand, in loop order; the columns, the tracks below and the bank's
+    # track numbers were worked out once from that order by a one-off script that is not kept, so these
+    # tables are the source
     # name model w l row x left gate right
     set devices {
         xphn_n nfet_01v8 0.42 0.15 n 2.8 VSS PHASE phase_n
