@@ -84,7 +84,8 @@ xdisb_na disb sa_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xdisb_nb disb testa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ramp steering from the dac's output
-* low-vt, the source sits near 1 V at ss_cold
+* low-vt and 2/0.35 um: at 7.95 uA the source (ICHG) sits at 0.57 V at ff_hot to 0.84 V at ss_cold,
+* which leaves the DAC's output cascode 0.78 V below a 1.62 V supply
 xsteer_a RAMPA sa_n ICHG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsteer_b RAMPB sb_n ICHG VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
