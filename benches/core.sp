@@ -13,10 +13,11 @@ rphase phase_drive phase 500
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ipb pb 0 4.5u
 
-* threshold at its typical level, behind the ladder's impedance and decoupling
-* 0.4668 V and 7.95 uA are VTH and the DAC's code-32 current at tt (trim bench, DAC sweep)
+* threshold at its typical level, behind the ladder's 25 kohm and its decoupling
+* 0.4668 V and 7.95 uA are VTH and the DAC's code-32 current at tt, from a scratch copy of the trim
+* bench's DAC sweep (doc/failures.rst, Crossings)
 vth_source vth_drive 0 0.4668
-rth_source vth_drive vth 21k
+rth_source vth_drive vth 25k
 xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * charging current from the DAC's cascoded output

@@ -1164,16 +1164,16 @@ The first extraction put 58.8 fF on each ramp. A lone generated cap_mim_m3_1 of 
 extracts 44.5 fF between its plates beside the device itself. Magic's rules count met4 over met3
 inside the capacitor at 84 aF/um2, although the MIM plate between them shields it, so that part
 was counted twice. The top plates are now contacted by a met4 strip (ccov 10) instead of a full
-met4 cover, and each ramp carries 28.05 and 26.19 fF of wiring, of which about 7 fF is still that
-overlap (``signoff extract signoff/core.toml thevix_core``, summed Cw lines).
+met4 cover, and each ramp carried 28.05 and 26.19 fF of wiring with 22.35 um capacitors, of which
+about 7 fF is still that overlap (``signoff extract signoff/core.toml thevix_core``, summed Cw lines).
 
-The loop delay, from one ramp crossing VTH to the other ramp's start (``benches/core.sp``), was
-5.94 ns on that extraction against 2.63 ns on the schematic. Runs of the extracted netlist with
+The loop delay, from one ramp crossing VTH to the other ramp's start (``benches/core.sp``, then
+with 8 uA and 0.4715 V), was 5.94 ns on that extraction against 2.63 ns on the schematic. Runs of the extracted netlist with
 groups of its wiring capacitors removed (scratch decks of ``benches/core.sp`` at tt) split the
 excess: the latch's nets 1.9 ns, the comparators' inner nets 0.87 ns, the rest about 0.8 ns with
 no wiring at all giving 2.39 ns. The latch's logic nets carried 20 to 40 fF each, mostly coupling
 between neighbours of one 21-track channel across its 94 um width, on near-minimum gates. The
-latch was replaced in loop order with short split tracks and each hold resistor under its node,
+latch was re-placed in loop order with short split tracks and each hold resistor under its node,
 which cut q from 39.6 to 14.3 fF, sn from 35.6 to 9.9 fF and sa_n from 31.6 to 6.8 fF (cell
 alone). The delay fell to 4.28 ns. One intermediate version was 0.42 ns slower although every loop
 net was lighter, because ramp A had picked up 2.2 fF of coupling to CLK, whose falling edge kicked
@@ -1188,7 +1188,8 @@ devices did not behave as the drawn 2 um halves: the same schematic with 2 um ha
 (1 of 30 at 85 C, ``bist`` with ``--schematic --at temp=85``), and two 4 um halves a side still
 flagged. Low-vt mirror and gain devices lower the diode by about 0.1 V and
 cleared it (30 of 30 at 85 C on the schematic, 90 of 90 at tt on the extraction), with the
-schematic delay at 2.52 ns. The extracted delay is now 4.04 ns.
+schematic delay at 2.52 ns. The extracted delay is now 4.04 ns, with the bench's present 7.95 uA
+and 0.4668 V.
 
 The ramp capacitors were sized for equal reach at ss_cold and ff_hot with 20 fF of estimated
 wiring and the schematic delay. On the first extraction, code 63 reached only 7.888 MHz at ss_cold
@@ -1197,7 +1198,10 @@ reach of 6.48% at ss_cold and 5.57% at ff_hot on the extraction (``trim`` bench 
 
 Schematic against extraction at tt, both with 21.77 um capacitors and low-vt comparator loads
 (``signoff sim signoff/core.toml core --corner tt`` and ``signoff sim signoff/thevix.toml trim``
-and ``drift --corner tt``, with and without ``--schematic``):
+and ``drift --corner tt``, with and without ``--schematic``). The core bench then fed VTH through
+21 kohm. The converter's ladder measures 24.8 kohm at tt (its resistors alone, 1 uA into VTH), so
+the bench now uses 25 kohm, which moved the extracted half period to 63.603 ns and the delay to
+4.037 ns (``signoff sim signoff/core.toml core --corner tt``):
 
 .. list-table::
    :header-rows: 1

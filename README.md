@@ -77,6 +77,9 @@ Magic, an LVS match for the comparator, the latch and the core, and this row:
 |---|---|---|---|---|---|---|
 | Ramp half period with the DAC's code-32 current (7.95 uA) and VTH (0.4668 V) of the typical corner | at least 60.6, at most 64.4 | 63.598 | ns | tt | met | extracted core |
 
+That run fed VTH through 21 kohm. The bench now uses the ladder's 25 kohm, which gives 63.603 ns
+(doc/failures.rst, Drawn core).
+
 The layout of the core (112.5 x 183.0 um) is in `doc/thevix_core_layout.png`. The two ramp
 capacitors stand side by side at the top with the comparators between them, and the latch with its
 switches and the test-load and hold resistors fills the lower part.
@@ -121,8 +124,8 @@ Pass the tests:
     make test
 
 `.ci/run` installs what it needs, runs `make test`, builds the logic, draws and extracts the core
-and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`, its wall time and the CPU time of
-itself and every child process, in minutes.
+and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`, its
+wall time and the CPU time of itself and every child process, in minutes.
 
 ## Make targets
 
