@@ -19,13 +19,6 @@ def control_block():
     return match.group(0)
 
 
-def ramp(start, slope, crossing_next):
-    """A ramp from 0 V at start, discharged to 0 V once the other ramp has started."""
-    top = slope * (crossing_next - start)
-    return (f"pwl(0 0 {start:.6e} 0 {crossing_next:.6e} {top:.6e} {crossing_next + 0.1e-9:.6e} 0 "
-            f"3.1e-6 0)")
-
-
 def waves(delay_a, delay_b, slope_a=SLOPE, slope_b=SLOPE, ramp_b=True):
     """Ramp A crosses VTH, ramp B starts delay_a later, crosses VTH, and ramp A starts delay_b later."""
     cross_a = START_A + VTH / slope_a
