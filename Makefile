@@ -14,7 +14,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: all test rtl osc trim drift faultscan bist signoff signoff-tt layout extract layout-plot datasheet clean
 
-BENCHES := search trim drift supply startup loop bist failsafe faultscan
+BENCHES := search trim drift supply startup loop bist failsafe faultscan reach_up reach_down
+JOBS ?= $(shell nproc)
 
 all: rtl test
 
@@ -50,8 +51,9 @@ signoff: rtl layout
 	signoff run signoff/core.toml
 	signoff run signoff/thevix.toml
 
+# one call for every bench, so that a missed row in one bench does not stop the others; the exit status is signoff's
 signoff-tt: rtl layout
-	set -e; for bench in $(BENCHES); do signoff sim signoff/thevix.toml $$bench --corner tt; done
+	signoff sim signoff/thevix.toml $(BENCHES) --corner tt -j $(JOBS)
 
 # layout of the core's cells under build/layout, drawn by Magic with the kit's device generators
 # one Magic session for each GDS: Magic 8.3 drops the RPM layer of a res_high_po cell that it writes a second time

@@ -41,8 +41,9 @@ emid mid 0 vdd 0 0.5
 
 .control
 set num_threads=1
-save v(flag) v(mid) v(xdut.tnode)
-tran 20n 4u
+save v(flag) v(mid) v(xdut.tnode) v(xdut.xchecker.vl) v(xdut.xchecker.vh)
+* the run ends past the last read, which a measure cannot take at the run's own end
+tran 20n 4.02u
 meas tran flag_a find v(flag) at=2u
 meas tran flag_b find v(flag) at=4u
 meas tran mid_end find v(mid) at=4u
@@ -51,10 +52,34 @@ meas tran tnode_a_early find v(xdut.tnode) at=1.5u
 meas tran tnode_b find v(xdut.tnode) at=4u
 meas tran tnode_b_early find v(xdut.tnode) at=3.5u
 let flag = (flag_a gt mid_end) + (flag_b gt mid_end)
-let tnode_settle_mv = max(abs(tnode_a - tnode_a_early), abs(tnode_b - tnode_b_early))*1000
+let settle = abs(tnode_a - tnode_a_early)
+if abs(tnode_b - tnode_b_early) gt settle
+  let settle = abs(tnode_b - tnode_b_early)
+end
+let tnode_settle_mv = settle * 1000
 echo "flag = $&flag"
 echo "tnode_a_v = $&tnode_a"
 echo "tnode_b_v = $&tnode_b"
 echo "tnode_settle_mv = $&tnode_settle_mv"
+
+* distance of the node from the nearer tap in either phase, negative outside the window
+meas tran vl_a find v(xdut.xchecker.vl) at=2u
+meas tran vh_a find v(xdut.xchecker.vh) at=2u
+meas tran vl_b find v(xdut.xchecker.vl) at=4u
+meas tran vh_b find v(xdut.xchecker.vh) at=4u
+let clearance = tnode_a - vl_a
+if vh_a - tnode_a lt clearance
+  let clearance = vh_a - tnode_a
+end
+if tnode_b - vl_b lt clearance
+  let clearance = tnode_b - vl_b
+end
+if vh_b - tnode_b lt clearance
+  let clearance = vh_b - tnode_b
+end
+let tap_clearance_mv = clearance * 1000
+echo "vl_v = $&vl_b"
+echo "vh_v = $&vh_b"
+echo "tap_clearance_mv = $&tap_clearance_mv"
 .endc
 .end

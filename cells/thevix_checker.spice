@@ -8,7 +8,7 @@ xenp chk_en_n CHK_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xenn chk_en_n CHK_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * supply header
-* wide, under 5 mV drop at 20 uA at ss_cold
+* wide, about 14 mV of drop with the checker on at tt, ss_cold and ff_hot
 xheader vddc chk_en_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * node pass gate
@@ -42,7 +42,7 @@ xlmirr lout ldiode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * twice the load at twice its current, no systematic offset
 xlgain pass_low lout VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlsrc pass_low PB vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 700 kohm, pulls the output low when the source has no bias; the 5 uA source holds it high
+* about 470 kohm, pulls the output low when the source has no bias; the 5 uA source holds it high
 xlfail pass_low VSS VSS sky130_fd_pr__res_high_po w=0.35 l=470
 
 * high comparator, pass_high high when sense < vh

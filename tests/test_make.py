@@ -36,3 +36,16 @@ def test_parts_not_built_yet_say_so(target):
     result = make(target)
     assert result.returncode != 0
     assert "not built yet" in result.stderr
+
+
+def test_main_job_runs_every_bench_in_one_call():
+    import tomllib
+    benches = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "thevix.toml").read_text())["bench"]}
+    result = make("-n", "signoff-tt", "JOBS=8")
+    assert result.returncode == 0
+    calls = [line.split() for line in result.stdout.splitlines() if line.startswith("signoff sim")]
+    assert len(calls) == 1
+    call = calls[0]
+    assert set(call[3:call.index("--corner")]) == benches
+    assert call[call.index("--corner") + 1] == "tt"
+    assert call[call.index("-j") + 1] == "8"

@@ -71,3 +71,26 @@ def test_error_bound_bad_inputs_fail():
         trim.error_bound_pct([0.8, float("nan")])
     with pytest.raises(TrimError):
         trim.error_bound_pct([-0.1, 0.0])
+
+
+def test_reach_at_each_end():
+    # 8.4 MHz at code 63 reaches 5% past 8 MHz, and 7.6 MHz at code 0 also 5%
+    assert trim.reach_pct(8.4e6, 8e6, 63) == pytest.approx(5.0)
+    assert trim.reach_pct(7.6e6, 8e6, 0) == pytest.approx(5.0)
+
+
+def test_reach_short_of_the_target_is_negative():
+    assert trim.reach_pct(7.6e6, 8e6, 63) == pytest.approx(-5.0)
+    assert trim.reach_pct(8.4e6, 8e6, 0) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("code", [1, 32, 62, 64])
+def test_reach_of_an_inner_code_fails(code):
+    with pytest.raises(TrimError):
+        trim.reach_pct(8e6, 8e6, code)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1.0, math.nan, math.inf])
+def test_reach_of_a_bad_frequency_fails(frequency):
+    with pytest.raises(TrimError):
+        trim.reach_pct(frequency, 8e6, 63)

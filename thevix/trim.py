@@ -56,3 +56,13 @@ def error_bound_pct(steps):
         raise TrimError("no step rises, so no code brackets the target")
     # worst with the target at the geometric middle of the step
     return 100.0 * (math.sqrt(1.0 + largest / 100.0) - 1.0)
+
+
+def reach_pct(frequency, target, code):
+    """How far an end code reaches past the target in its own direction: above it at code 63, below it at code 0."""
+    _positive((frequency, target), "frequencies")
+    if code == 63:
+        return 100.0 * (frequency / target - 1.0)
+    if code == 0:
+        return 100.0 * (1.0 - frequency / target)
+    raise TrimError(f"code {code} is no end of the trim range")
