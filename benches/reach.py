@@ -6,16 +6,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from thevix import cli, deck, oscillator, spice, trim  # noqa: E402
 
-# one short run a mismatch sample: six periods or more from 1.2 to 2.4 us down to 5 MHz
-STOP = 2.4e-6
-
 
 def main():
     setup, args = cli.setup("reach of an end code past 8 MHz", codes=True)
     if args.code not in (oscillator.FIRST_CODE, oscillator.LAST_CODE):
         print(f"error: code {args.code} is no end of the trim range", file=sys.stderr)
         return 2
-    frequency = oscillator.frequency(setup, args.code, setup.folder / f"reach_code{args.code:02d}", stop=STOP)
+    frequency = oscillator.frequency(setup, args.code, setup.folder / f"reach_code{args.code:02d}")
     cli.emit("freq_mhz", frequency / 1e6)
     cli.emit("reach_pct", trim.reach_pct(frequency, oscillator.TARGET_HZ, args.code))
     cli.cpu_note()

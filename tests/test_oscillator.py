@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -155,30 +156,52 @@ class Setup:
 
 
 def clock_run(monkeypatch, start_hz, final_hz, switch=1.0e-6):
-    """A fake ngspice run whose CLK runs at start_hz, then at final_hz from switch on."""
+    """A fake ngspice run whose CLK runs at start_hz, then at final_hz from switch on, to the deck's stop.
+
+    Returns the list of stops that were run.
+    """
+    stops = []
+
     def run(deck, folder, name):
-        time = np.arange(0.0, oscillator.STOP + 1e-12, 0.5e-9)
+        stop = float(re.search(r"^tran \S+ (\S+)$", deck, re.M).group(1))
+        stops.append(stop)
+        time = np.arange(0.0, stop + 1e-12, 0.5e-9)
         phase = np.where(time < switch, start_hz * time, start_hz * switch + final_hz * (time - switch))
         clock = 0.9 + 0.9 * np.sin(2 * math.pi * phase)
         supply = np.full_like(time, 1.8)
         np.savetxt(folder / "clk.txt", np.column_stack([time, clock, time, supply]))
         return ""
     monkeypatch.setattr(oscillator.spice, "run", run)
+    monkeypatch.setattr(oscillator, "frequency_deck",
+                        lambda setup, code, temp, vdd, seed, stop: f"tran 1n {stop:.6g}\n")
+    return stops
 
 
 def test_frequency_after_the_start(tmp_path, monkeypatch):
-    clock_run(monkeypatch, 5e6, 8e6)
+    stops = clock_run(monkeypatch, 5e6, 8e6)
     assert oscillator.frequency(Setup(), 32, tmp_path) == pytest.approx(8e6, rel=1e-5)
+    assert stops == [oscillator.STOP]
 
 
 def test_frequency_at_the_slowest_code(tmp_path, monkeypatch):
-    # code 0 runs near 5.1 MHz at ss_cold, and must still give six periods
-    clock_run(monkeypatch, 5e6, 5e6)
+    # code 0 runs near 5.1 MHz at ss_cold, too slow for six periods by the stop, so it runs again for eight
+    stops = clock_run(monkeypatch, 5e6, 5e6)
     assert oscillator.frequency(Setup(), 0, tmp_path) == pytest.approx(5e6, rel=1e-5)
+    assert len(stops) == 2
+    assert stops[1] == pytest.approx(oscillator.SETTLE + 8 / 5e6, rel=1e-3)
 
 
 def test_frequency_too_slow_to_count(tmp_path, monkeypatch):
-    # about four periods from 1.2 to 2.7 us
-    clock_run(monkeypatch, 2.7e6, 2.7e6)
+    # about one period from 1.2 to 2.2 us
+    clock_run(monkeypatch, 1.2e6, 1.2e6)
     with pytest.raises(waveform.MeasureError, match="periods from"):
         oscillator.frequency(Setup(), 32, tmp_path)
+
+
+def test_rerun_past_the_longest_stop_fails(tmp_path, monkeypatch):
+    # three periods by the stop, but eight would take the run past a longest stop of 3 us
+    monkeypatch.setattr(oscillator, "LONGEST_STOP", 3e-6)
+    stops = clock_run(monkeypatch, 3e6, 3e6)
+    with pytest.raises(waveform.MeasureError, match="periods from"):
+        oscillator.frequency(Setup(), 32, tmp_path)
+    assert stops == [oscillator.STOP]

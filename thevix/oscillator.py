@@ -7,11 +7,14 @@ import numpy as np
 from thevix import deck, spice, waveform
 
 TARGET_HZ = 8e6
-# periods from 1.2 to 2.7 us, six or more down to 5 MHz; the bias still creeps by up to 0.02% before
-# 1.2 us at ss and 85 C
+# periods from 1.2 to 2.2 us, eight at 8 MHz; the bias still creeps by up to 0.02% before 1.2 us at ss and 85 C
 SETTLE = 1.2e-6
-STOP = 2.7e-6
+STOP = 2.2e-6
 MIN_CYCLES = 6
+# a code too slow for six periods by the stop (code 0 runs near 5 MHz at ss_cold) is run again, long enough for
+# eight of its periods, up to this stop
+LONGEST_STOP = 6e-6
+RERUN_CYCLES = 8
 
 # codes and the unit counts of the ratio DAC's fixed parts (cells/thevix_dac.spice)
 FIRST_CODE = 0
@@ -40,14 +43,22 @@ def frequency_deck(setup, code, temp=None, vdd=None, seed=None, stop=STOP, optio
     return "\n".join(lines)
 
 
+def _periods(setup, code, folder, temp, vdd, seed, stop, settle):
+    spice.run(frequency_deck(setup, code, temp, vdd, seed, stop), folder, "osc")
+    time, (clock, supply) = spice.read_wrdata(folder / "clk.txt", 2)
+    level = 0.5 * float(np.median(supply))
+    return waveform.periods(time, clock, level, settle)
+
+
 def frequency(setup, code, folder, temp=None, vdd=None, seed=None, stop=STOP, settle=SETTLE):
     """CLK frequency at a code, from the periods after the start-up settles."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = frequency_deck(setup, code, temp, vdd, seed, stop)
-    spice.run(text, folder, "osc")
-    time, (clock, supply) = spice.read_wrdata(folder / "clk.txt", 2)
-    level = 0.5 * float(np.median(supply))
-    edges, spans = waveform.periods(time, clock, level, settle)
+    edges, spans = _periods(setup, code, folder, temp, vdd, seed, stop, settle)
+    if 2 <= spans.size < MIN_CYCLES:
+        longer = settle + RERUN_CYCLES * (edges[-1] - edges[0]) / spans.size
+        if stop < longer <= LONGEST_STOP:
+            stop = longer
+            edges, spans = _periods(setup, code, folder, temp, vdd, seed, stop, settle)
     if spans.size < MIN_CYCLES:
         raise waveform.MeasureError(f"code {code}: {spans.size} periods from {settle:g} to {stop:g} s, "
                                     f"{MIN_CYCLES} needed; oscillator stalled or too slow")
