@@ -2,7 +2,7 @@
 .subckt thevix_vtoi VDD VSS VREF EN PD PC PB VTH
 
 * enable inverter
-* minimum, twice-wide pmos; it drives twelve small switch gates and changes only with EN
+* minimum, twice-wide pmos; it drives thirteen switch gates and changes only with EN
 xenp en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -33,16 +33,18 @@ xstage2_on stage2_source en_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 * current density of the loads and the string, so one replica parks both gates
 xstage2 pg stage1 stage2_source VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsink2 pg nbias VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.435 as=0.6525 pd=2.66 ps=3.99
-* 3.2 pF, and a nulling resistor well above 1/gm2 that puts the zero in the left half plane
+* 3.2 pF, and a nulling resistor of 1.2 to 1.3 times 1/gm2 (56 and 45 kohm at tt), which puts the zero in
+* the left half plane
 xcc pg miller sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrz miller stage1 VSS sky130_fd_pr__res_high_po w=0.35 l=55
 
 * string
 * low-vt keeps pg above the sink's saturation at ss_cold; a high vov keeps the string stage's gain low
-xstring string_drain pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two copy fingers, 72 um2 at W/L 2; the pair adds 0.6% sigma to the charging current at tt
+xstring string_drain pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 * switch at the top, so the string top rests at VSS while the gate is parked
-* low-vt, its source sits near 1 V
-xstring_on string_top en_n string_drain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-vt, its source sits near 1 V; 1 um long, as 0.35 um leaked 0.85 uA at ff_hot with EN low
+xstring_on string_top en_n string_drain VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xstring_hold string_top en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 42 minimum-length segments, heads about half of each
 xrs1 string_top s1 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
@@ -93,22 +95,25 @@ xrgen s42 string_bottom sky130_fd_pr__res_generic_po w=0.4 l=20
 xstring_foot string_bottom EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
 
 * half-current copy
-* half the string
-xcopy copy pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one finger of the string device
+xcopy copy_drain pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the string switch at half width, so the two drains sit within 70 mV; open while EN is low
+xcopy_on copy en_n copy_drain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos mirror, cascode gates on copy
 * the resistor sets the mains' drain near 0.2 V, so PB still has headroom at ss_cold
-xrc copy nmain VSS sky130_fd_pr__res_high_po w=0.35 l=32
+xrc copy nmain VSS sky130_fd_pr__res_high_po w=0.35 l=31
 * 7.7 uA in and to PD
-xmain_in nfold_in nmain VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+* 96 um2 at W/L 2.7 (gm/I 12 /V at tt); the pair adds 0.62% sigma to the charging current at tt
+xmain_in nfold_in nmain VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=6 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 xcasc_in nmain copy nfold_in VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xmain_pd nfold_pd nmain VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+xmain_pd nfold_pd nmain VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=6 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 xcasc_pd PD copy nfold_pd VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
 * 5 uA
-xmain_pb nfold_pb nmain VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=2 nf=4 ad=0.754 as=1.131 pd=3.76 ps=5.64
+xmain_pb nfold_pb nmain VSS VSS sky130_fd_pr__nfet_01v8 w=10.4 l=6 nf=4 ad=1.508 as=2.262 pd=6.36 ps=9.54
 xcasc_pb PB copy nfold_pb VSS sky130_fd_pr__nfet_01v8 w=5.2 l=2 nf=4 ad=0.754 as=1.131 pd=3.76 ps=5.64
 * 1.5 uA
-xmain_pc nfold_pc nmain VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmain_pc nfold_pc nmain VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=6 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xcasc_pc PC copy nfold_pc VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmirror_off nmain en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcopy_off copy en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,22 +124,36 @@ xpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xpb_off PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dac cascode gate
-* the resistor drop tracks the string, about 0.35 V, and keeps the dac mirror saturated
+* the resistor drop tracks the string, 0.35 to 0.42 V over the corners, and keeps the dac mirror saturated
 xrpc VDD pc_source VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xpc PC PC pc_source VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * parking replicas, used while EN is low
-* the string's current density, so pg and stage1 rest near their operating level
-xpark_gate park_gate park_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrpark_gate park_gate park_gate_foot VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* pg and stage1 rest about 60 mV below pg's level at code 32 and tt, PD about 55 mV below its own
+* 0.2 uA at tt; parks pg within 13 mV of a 0.42/2 um replica at twelve times the current
+xpark_gate park_gate park_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 3.6 Mohm
+xrpark_gate1 park_gate park_gate_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_gate2 park_gate_r1 park_gate_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_gate3 park_gate_r2 park_gate_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_gate4 park_gate_r3 park_gate_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_gate5 park_gate_r4 park_gate_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_gate6 park_gate_r5 park_gate_foot VSS sky130_fd_pr__res_high_po w=0.35 l=600
 xpark_gate_on park_gate_foot en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_pgn pg en_n park_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_pgp pg EN park_gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_s1n stage1 en_n park_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_s1p stage1 EN park_gate VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 64 dac units at about their operating density
-xpark_pd park_pd park_pd VDD VDD sky130_fd_pr__pfet_01v8 w=26.88 l=8 nf=64 ad=3.898 as=4.019 pd=32 ps=33
-xrpark_pd park_pd park_pd_foot VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* three dac units at 58 nA each (tt), 1.8 times the diode side's density at code 32
+xpark_pd park_pd park_pd VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=8 nf=3 ad=0.2436 as=0.2436 pd=2 ps=2
+* 4.2 Mohm
+xrpark_pd1 park_pd park_pd_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd2 park_pd_r1 park_pd_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd3 park_pd_r2 park_pd_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd4 park_pd_r3 park_pd_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd5 park_pd_r4 park_pd_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd6 park_pd_r5 park_pd_r6 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrpark_pd7 park_pd_r6 park_pd_foot VSS sky130_fd_pr__res_high_po w=0.35 l=600
 xpark_pd_on park_pd_foot en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_pdn PD en_n park_pd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_pdp PD EN park_pd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,12 +164,40 @@ xrup1 VREF up1 sky130_fd_pr__res_generic_po w=0.4 l=94
 xrup2 up1 up2 sky130_fd_pr__res_generic_po w=0.4 l=94
 xrup3 up2 up3 sky130_fd_pr__res_generic_po w=0.4 l=94
 xrup4 up3 VTH sky130_fd_pr__res_generic_po w=0.4 l=94
-* mostly res_high_po body, so the ladder also takes out the charging current's own rise when hot
+* 32 minimum segments, heads about half, so VTH moves by about -320 ppm/K and the charging current over
+* VTH rises by 0.6% from -40 to 27 C and by 0.1% more to 85 C (tt)
 xrlo1 VTH lo1 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xrlo2 lo1 lo2 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xrlo3 lo2 lo3 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 xrlo4 lo3 lo4 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
-xrlo_body lo4 ladder_foot VSS sky130_fd_pr__res_high_po w=0.35 l=40.2
+xrlo5 lo4 lo5 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo6 lo5 lo6 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo7 lo6 lo7 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo8 lo7 lo8 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo9 lo8 lo9 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo10 lo9 lo10 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo11 lo10 lo11 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo12 lo11 lo12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo13 lo12 lo13 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo14 lo13 lo14 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo15 lo14 lo15 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo16 lo15 lo16 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo17 lo16 lo17 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo18 lo17 lo18 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo19 lo18 lo19 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo20 lo19 lo20 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo21 lo20 lo21 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo22 lo21 lo22 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo23 lo22 lo23 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo24 lo23 lo24 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo25 lo24 lo25 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo26 lo25 lo26 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo27 lo26 lo27 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo28 lo27 lo28 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo29 lo28 lo29 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo30 lo29 lo30 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo31 lo30 lo31 VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+xrlo32 lo31 ladder_foot VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 * wide, a small share of the lower leg
 xladder_foot ladder_foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 * about 0.8 pF against comparator kickback
