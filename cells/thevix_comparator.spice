@@ -13,7 +13,7 @@ xinn first INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2
 
 * nmos mirror load
 * 0.84 um square, 6.5 mV of threshold sigma each; at this overdrive its gm is 0.54 of the pair's, so it
-* adds about as much input offset as the pair. Low-vt, because the kit multiplies nfet_01v8's mismatch
+* adds a little less input offset than the pair. Low-vt, because the kit multiplies nfet_01v8's mismatch
 * by 1.45 at this size, so it would match about as well with less overdrive in the same diode voltage
 xdiode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmirror first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
