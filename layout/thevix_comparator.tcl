@@ -258,11 +258,12 @@ proc thevix_comparator {} {
         pin $name $index metal2 {*}$box
         dict set ports $name [list metal2 {*}$box]
     }
-    foreach {name index y} [list VDD 1 $rail VSS 2 0] {
+    # the VDD port sits at the left end, clear of the PB riser that the core takes up over the cell
+    foreach {name index y pad} [list VDD 1 $rail 0.6 VSS 2 0 3.4] {
         foreach x [dict get {VDD {0.6 3.4 8.0 17.0} VSS {0.6 3.4 8.0 12.0 16.0}} $name] {
             comparator::railpad $x $y
         }
-        set box [list 3.4 $y 4.0 [expr {$y + 0.6}]]
+        set box [list $pad $y [expr {$pad + 0.6}] [expr {$y + 0.6}]]
         pin $name $index metal2 {*}$box
         dict set ports $name [list metal2 {*}$box]
     }

@@ -73,15 +73,16 @@ proc thevix_core {} {
     # floorplan: block origins, lower-left corners of the bottom plates
     set width 112.5
     set height 182.95
+    # the comparators stand 2 um apart, clear of the n-well spacing, about the core's middle
     set core_block {
         xlatch {thevix_latch 9.5 0}
-        xcmp_a {thevix_comparator 37.65 169.3}
-        xcmp_b {thevix_comparator 57.65 169.3}
+        xcmp_a {thevix_comparator 35.7 163.8}
+        xcmp_b {thevix_comparator 57.5 163.8}
     }
     set slots {
         xlatch {9.5 0 103.5 150.4}
-        xcmp_a {37.65 169.3 55.35 177.15}
-        xcmp_b {57.65 169.3 75.35 177.15}
+        xcmp_a {35.7 163.8 55.5 177.15}
+        xcmp_b {57.5 163.8 77.3 177.15}
     }
     # the bottom plate is 1.86 um wider than the capacitor, for its contact strip on the right
     set ramp_side 21.77
@@ -95,7 +96,7 @@ proc thevix_core {} {
     set latch_vdd {132.3 133.9}
     set ichg_track 151.35
     set plate_strap {152.1 154.0}
-    set out_track 168.6
+    set out_track 163.1
     set ramp_track 178.15
     set vth_track 179.05
     set comparator_vdd {179.65 181.15}
