@@ -174,8 +174,9 @@ xload54 load54 load55 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 xload55 load55 load56 VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 xload56 load56 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 
-* outputs that are low when fault-free in each phase, fed into the test node through about 200 kohm
-* each, so that a lost feed lifts the node about 0.1 V, past the spread of the fault-free node
+* outputs that are low when fault-free in each phase, fed into the test node through about 134 kohm
+* each, so that a lost feed lifts the node about 0.11 V, past the spread of the fault-free node
+* drawn as four 33.5 um strips, whose six further heads add about 2% in the extraction
 xfeed_rc CLK feed_c VSS sky130_fd_pr__res_high_po w=0.35 l=134
 xfeed_re cmpb_n feed_e VSS sky130_fd_pr__res_high_po w=0.35 l=134
 xfeed_sc feed_c testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -185,7 +186,7 @@ xfeed_rf sn feed_f VSS sky130_fd_pr__res_high_po w=0.35 l=134
 xfeed_sd feed_d testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfeed_sf feed_f testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* the loaded ramp's own comparator can only sink from the test node, about 50 kohm to VSS while it is high;
+* the loaded ramp's own comparator can only sink from the test node, about 40 kohm to VSS while it is high;
 * a feed from its output would close a loop through the ramp and hold the node above the threshold
 xfeed_sa feed_a testa TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfeed_ra feed_a sink_a VSS sky130_fd_pr__res_high_po w=0.35 l=34
@@ -194,24 +195,26 @@ xfeed_sb feed_b testb TNODE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xfeed_rb feed_b sink_b VSS sky130_fd_pr__res_high_po w=0.35 l=34
 xsink_b sink_b CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* test loads
-* about 1 Mohm from each logic node to the line that sits at its other level in both test phases
-* (to VDD for the discharge gates, low in both),
-* so a node left on a 10 Mohm open is pulled to the wrong level; at most 1.8 uA each otherwise
-xhold_phase_n phase_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_testa_n testa_n phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_testa testa PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_testb_n testb_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_testb testb phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_rst rst PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_sn sn PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_qb qb PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_q q phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_disa disa VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_disb disb VDD VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_qbn qbn phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_sa_n sa_n phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_sb_n sb_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_clk_n clk_n PHASE VSS sky130_fd_pr__res_high_po w=0.35 l=672
-xhold_clk CLK phase_n VSS sky130_fd_pr__res_high_po w=0.35 l=672
+* test holds, on only while TEST is high
+* each pulls its logic node toward the line that sits at the node's other level in both test phases (VDD for
+* the discharge gates, low in both), so a node left on a 10 Mohm open takes the wrong level
+* low-vt 0.42/8 um: about 9 uA at tt, far below a minimum gate's drive, and a high level passed to about 1.06 V
+* (0.86 V at ss_cold), which the discharge gates need to show their pull-down opens; a standard nmos passes
+* 0.1 V less and misses them
+xhold_phase_n phase_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_testa_n testa_n TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_testa testa TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_testb_n testb_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_testb testb TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_rst rst TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_sn sn TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_qb qb TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_q q TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_disa disa TEST VDD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_disb disb TEST VDD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_qbn qbn TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_sa_n sa_n TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_sb_n sb_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_clk_n clk_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_clk CLK TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends thevix_latch

@@ -4,10 +4,9 @@ proc thevix_latch {} {
 
     set width 94.0
     set logic_tracks 21
-    set bank_tracks 13
-    # the device order was chosen by hand, in loop order; the columns, the tracks below and the bank's
-    # track numbers were worked out once from that order by a one-off script that is not kept, so these
-    # tables are the source
+    # the device order was chosen by hand, in loop order, and the logic channel's tracks and columns were
+    # worked out once from that order by a one-off script that is not kept, so these tables are the source;
+    # the bank below the rows is placed and routed here
     # name model w l row x left gate right
     set devices {
         xphn_n nfet_01v8 0.42 0.15 n 2.8 VSS PHASE phase_n
@@ -177,61 +176,47 @@ proc thevix_latch {} {
         feed_f 85.05
         TNODE 85.75
         feed_b 92.05
+        TEST 13.65
     }
-    # bank channel track of each net, counted up from the resistor heads
-    set bank_track {
-        feed_a 0
-        feed_b 0
-        phase_n 0
-        PHASE 1
-        feed_e 1
-        disa 2
-        feed_f 2
-        qb 2
-        qbn 2
-        sb_n 2
-        testa_n 2
-        feed_c 3
-        sn 3
-        sink_a 4
-        CLK 5
-        cmpb_n 5
-        disb 5
-        q 5
-        sa_n 5
-        feed_d 6
-        clk_n 7
-        rst 7
-        testa 7
-        testb 8
-        testb_n 8
-        sink_b 9
+    # test holds in slot order along the bank, each near its node's drop; the slots alternate between two rows
+    # half a step apart, so the lower row's wires rise between the upper row's
+    # name node line
+    set holds {
+        xhold_phase_n phase_n PHASE
+        xhold_testa_n testa_n phase_n
+        xhold_disa disa VDD
+        xhold_sb_n sb_n PHASE
+        xhold_qbn qbn phase_n
+        xhold_qb qb PHASE
+        xhold_q q phase_n
+        xhold_sn sn PHASE
+        xhold_clk_n clk_n PHASE
+        xhold_clk CLK phase_n
+        xhold_sa_n sa_n phase_n
+        xhold_disb disb VDD
+        xhold_testa testa PHASE
+        xhold_testb_n testb_n PHASE
+        xhold_rst rst PHASE
+        xhold_testb testb phase_n
     }
-    # name l strips x of the first strip, net at the first strip, net at the last
-    set bank {
-        xhold_phase_n 672.0 6 2.595 phase_n PHASE
-        xhold_testa_n 672.0 6 7.575 testa_n phase_n
-        xhold_disa 672.0 6 12.555 VDD disa
-        xhold_sb_n 672.0 6 17.535 PHASE sb_n
-        xhold_qbn 672.0 6 22.515 qbn phase_n
-        xhold_qb 672.0 6 27.495 PHASE qb
-        xfeed_rf 134.0 2 32.475 feed_f sn
-        xhold_sn 672.0 6 34.135 PHASE sn
-        xhold_q 672.0 6 39.115 phase_n q
-        xfeed_rc 134.0 2 44.095 feed_c CLK
-        xhold_clk 672.0 6 45.755 phase_n CLK
-        xfeed_rd 134.0 2 50.735 feed_d clk_n
-        xhold_clk_n 672.0 6 52.395 PHASE clk_n
-        xhold_sa_n 672.0 6 57.375 phase_n sa_n
-        xhold_disb 672.0 6 62.355 VDD disb
-        xhold_testa 672.0 6 67.335 PHASE testa
-        xhold_testb_n 672.0 6 72.315 PHASE testb_n
-        xhold_testb 672.0 6 77.295 phase_n testb
-        xhold_rst 672.0 6 82.275 PHASE rst
-        xfeed_ra 34.0 2 87.255 sink_a feed_a
-        xfeed_re 134.0 2 88.915 feed_e cmpb_n
-        xfeed_rb 34.0 2 90.575 sink_b feed_b
+    set hold_model nfet_01v8_lvt
+    set hold_l 8.0
+    set hold_first 5.95
+    set hold_step 4.9
+    # TEST rises past the right end of both gate buses
+    set test_column 84.7
+    # feeds and sinks, strips side by side from the left: name l strips, net at the first strip, net at the last
+    set feeds {
+        xfeed_ra 34.0 2 sink_a feed_a
+        xfeed_rc 134.0 4 CLK feed_c
+        xfeed_re 134.0 4 cmpb_n feed_e
+        xfeed_rd 134.0 4 clk_n feed_d
+        xfeed_rf 134.0 4 sn feed_f
+        xfeed_rb 34.0 2 sink_b feed_b
     }
+    set feed_first 75.32
+    # test load, its node end on the right
+    set load_last 72.8
     set top_pads {
         RAMPA 2.1
         CMPA 30.1
@@ -248,12 +233,92 @@ proc thevix_latch {} {
     }
     set vdd_pads {4.0 47.0 90.0}
 
+    # bank columns: drops come down from the logic rows on odd multiples of 0.35 um, and every wire that rises
+    # from a hold, a resistor head or the gate buses takes a multiple of 0.7 um, so no two meet
+    set grid 0.7
+    # a hold's source and drain wires stand on the first odd multiple of 0.35 um past its contacts
+    set offset [expr {(ceil(($hold_l / 2.0 + 0.4) / $grid - 0.5) + 0.5) * $grid}]
+    if {[latch_off_grid [expr {$hold_first - $grid / 2.0}] $grid] || [latch_off_grid $hold_step $grid]
+            || $hold_step < $offset + $grid / 2.0} {
+        error "hold slots at $hold_first step $hold_step leave the bank grid"
+    }
+    set slots {}
+    set rising {}
+    set index 0
+    foreach {name node line} $holds {
+        set x [expr {$hold_first + $index * $hold_step}]
+        # node on the side of its drop
+        set side [expr {[dict get $drop $node] < $x ? -1 : 1}]
+        set node_x [expr {$x + $side * $offset}]
+        set line_x [expr {$x - $side * $offset}]
+        lappend slots [list $name $x [expr {$index % 2}] $node $node_x $line $line_x]
+        lappend rising $node $node_x $line $line_x
+        incr index
+    }
+    lappend rising TEST $test_column
+    set strips {}
+    set x $feed_first
+    foreach {name l count first last} $feeds {
+        lappend strips [list $name $l $count $x $first $last]
+        lappend rising $first [latch_snap $x $grid] $last [latch_snap [expr {$x + ($count - 1) * 0.83}] $grid]
+        set x [expr {$x + $count * 0.83}]
+    }
+    lappend rising TNODE [latch_snap $load_last $grid]
+    foreach {net x} $rising {
+        foreach {other y} $rising {
+            if {$other ne $net && abs($x - $y) < 0.69} {
+                error "bank columns of $net and $other at $x and $y"
+            }
+        }
+        foreach {other y} $drop {
+            if {$other ne $net && abs($x - $y) < 0.34} {
+                error "bank column of $net at $x meets the drop of $other at $y"
+            }
+        }
+    }
+
+    # bank tracks, left edge first, each net on the lowest track that is free that far along
+    set spans [dict create]
+    foreach {net x} [concat $drop $rising] {
+        if {$net eq "VDD"} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set ends {}
+    set bank_track [dict create]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] low high
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.54 > $low} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set bank_track $net $track
+    }
+    set bank_tracks [llength $ends]
+
     # vertical stack
     set pitch 0.48
-    set load_bottom 1.8
-    set hold_bottom 7.6
-    set hold_top [expr {$hold_bottom + 672.0 / 6 + 4.16}]
-    set bank_base [expr {$hold_top + 1.0}]
+    set band_bottom 1.8
+    set strip 0
+    foreach {name l count first last} $feeds {
+        set strip [expr {max($strip, $l / $count)}]
+    }
+    set band_top [expr {$band_bottom + $strip + 4.16}]
+    set head_y [expr {$band_top - 0.4}]
+    set low_row [expr {$band_top + 1.6}]
+    set high_row [expr {$low_row + 1.6}]
+    set bank_base [expr {$high_row + 1.0}]
     set ring_bottom [expr {$bank_base + ($bank_tracks - 1) * $pitch + 0.6}]
     set well_bottom [expr {$ring_bottom + 0.8 + 0.5}]
     set vdd_bottom [expr {$well_bottom + 0.3}]
@@ -381,50 +446,96 @@ proc thevix_latch {} {
         }
     }
 
-    # resistor bank
-    set head_y [expr {$hold_top - 0.4}]
-    set heads [dict create]
-    foreach {name l strips x first last} $bank {
-        set segment [expr {$l / $strips}]
-        set centre [expr {$x + ($strips - 1) * 0.83 / 2.0}]
-        latch_put $name sky130_fd_pr__res_high_po_0p35 $centre [expr {$hold_top - ($segment + 4.16) / 2.0}] \
-            w 0.35 l $segment nx $strips guard 0
-        latch_chain $x $strips [expr {$hold_top - $segment - 4.16}] $hold_top bottom
-        dict lappend heads $first $x
-        dict lappend heads $last [expr {$x + ($strips - 1) * 0.83}]
-    }
-    foreach {net x} $drop {
-        if {$net eq "TNODE"} continue
-        set y [expr {$bank_base + [dict get $bank_track $net] * $pitch}]
-        latch_rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $vdd_bottom
-        latch_via $x $y
-        set xs [list $x]
-        foreach head [dict get $heads $net] {
-            latch_rect metal2 [expr {$head - 0.07}] $head_y [expr {$head + 0.07}] $y
-            latch_via $head $y
-            latch_via $head $head_y
-            lappend xs $head
+    set lifts [dict create]
+    # holds, gate contacts below on one bus a row
+    set buses {}
+    foreach slot $slots {
+        lassign $slot name x row node node_x line line_x
+        set y [expr {$row ? $low_row : $high_row}]
+        latch_put $name sky130_fd_pr__$hold_model $x $y w 0.42 l $hold_l nf 1 guard 0 topc 0 botc 1
+        set contact [expr {$y + 0.155}]
+        foreach {net column} [list $node $node_x $line $line_x] {
+            set inner [expr {$x + ($column > $x ? 1 : -1) * ($hold_l / 2.0 + 0.03)}]
+            set outer [expr {$column + ($column > $x ? 0.16 : -0.16)}]
+            latch_rect metal1 [expr {min($inner, $outer)}] [expr {$contact - 0.13}] [expr {max($inner, $outer)}] [expr {$contact + 0.13}]
+            latch_via $column $contact
+            if {$net eq "VDD"} {
+                set y2 [expr {$vdd_bottom + 0.4}]
+                latch_rect metal2 [expr {$column - 0.07}] $contact [expr {$column + 0.07}] $y2
+                latch_via $column $y2
+            } else {
+                dict lappend lifts $net [list $column $contact]
+            }
         }
-        latch_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
+        set gate [expr {$y - 0.33}]
+        set left [expr {$x - $hold_l / 2.0 + 0.02}]
+        set right [expr {$x + $hold_l / 2.0 - 0.02}]
+        if {[dict exists $buses $gate]} {
+            lassign [dict get $buses $gate] low high
+            dict set buses $gate [list [expr {min($low, $left)}] [expr {max($high, $right)}]]
+        } else {
+            dict set buses $gate [list $left $right]
+        }
     }
-    foreach head [dict get $heads VDD] {
-        set y [expr {$vdd_bottom + 0.4}]
-        latch_rect metal2 [expr {$head - 0.07}] $head_y [expr {$head + 0.07}] $y
-        latch_via $head $y
-        latch_via $head $head_y
+    set bottom {}
+    dict for {gate span} $buses {
+        lassign $span low high
+        latch_rect metal1 $low [expr {$gate - 0.115}] [expr {max($high, $test_column + 0.16)}] [expr {$gate + 0.115}]
+        latch_via $test_column $gate
+        lappend bottom $gate
+    }
+    dict lappend lifts TEST [list $test_column [tcl::mathfunc::min {*}$bottom]]
+
+    # feeds and sinks, heads up; each terminal head steps aside on met1 to the bank grid
+    foreach entry $strips {
+        lassign $entry name l count x first last
+        set segment [expr {$l / $count}]
+        latch_put $name sky130_fd_pr__res_high_po_0p35 [expr {$x + ($count - 1) * 0.83 / 2.0}] \
+            [expr {$band_top - ($segment + 4.16) / 2.0}] w 0.35 l $segment nx $count guard 0
+        latch_chain $x $count [expr {$band_top - $segment - 4.16}] $band_top bottom
+        foreach {net head} [list $first $x $last [expr {$x + ($count - 1) * 0.83}]] {
+            dict lappend lifts $net [list [latch_head $head $head_y $grid] $head_y]
+        }
     }
 
     # test load, chained from the node end on the right down to VSS on the left
     set segment 0.51
-    set load_top [expr {$load_bottom + 4.16 + $segment}]
-    set node [dict get $drop TNODE]
-    set first [expr {$node - 56 * 0.83}]
-    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$node - 28 * 0.83}] [expr {($load_bottom + $load_top) / 2.0}] \
+    set load_top [expr {$band_bottom + 4.16 + $segment}]
+    set first [expr {$load_last - 56 * 0.83}]
+    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$load_last - 28 * 0.83}] [expr {($band_bottom + $load_top) / 2.0}] \
         w 0.35 l $segment nx 57 guard 0
-    latch_chain $first 57 $load_bottom $load_top top
-    latch_rect metal2 [expr {$node - 0.07}] [expr {$load_top - 0.4}] [expr {$node + 0.07}] $vdd_bottom
-    latch_via $node [expr {$load_top - 0.4}]
-    latch_rect metal1 [expr {$first - 0.125}] 0.8 [expr {$first + 0.125}] [expr {$load_bottom + 1.0}]
+    latch_chain $first 57 $band_bottom $load_top top
+    set y [expr {$load_top - 0.4}]
+    dict lappend lifts TNODE [list [latch_head $load_last $y $grid] $y]
+    latch_rect metal1 [expr {$first - 0.125}] 0.8 [expr {$first + 0.125}] [expr {$band_bottom + 1.0}]
+
+    # bank tracks, with the drops from above and the lifts from below
+    dict for {net track} $bank_track {
+        set y [expr {$bank_base + $track * $pitch}]
+        set xs {}
+        if {[dict exists $drop $net]} {
+            set x [dict get $drop $net]
+            latch_rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $vdd_bottom
+            latch_via $x $y
+            lappend xs $x
+        }
+        if {[dict exists $lifts $net]} {
+            foreach point [dict get $lifts $net] {
+                lassign $point x low
+                latch_rect metal2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $y
+                latch_via $x $y
+                lappend xs $x
+            }
+        }
+        # a drop and a lift of one net half a grid step apart are joined in met2
+        set xs [lsort -real $xs]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < 0.5} {
+                latch_rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+            }
+        }
+        latch_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
+    }
 
     # supply pads
     foreach x $vdd_pads {
@@ -503,4 +614,21 @@ proc latch_chain {x strips bottom top first} {
             set side bottom
         }
     }
+}
+
+# a multiple of step, to the nearest
+proc latch_snap {x step} {
+    return [expr {round($x / $step) * $step}]
+}
+
+proc latch_off_grid {x step} {
+    return [expr {abs($x - [latch_snap $x $step]) > 0.001}]
+}
+
+# via on the bank grid beside a resistor head, joined to the head on met1; returns its x
+proc latch_head {x y step} {
+    set column [latch_snap $x $step]
+    latch_rect metal1 [expr {min($x - 0.125, $column - 0.16)}] [expr {$y - 0.13}] [expr {max($x + 0.125, $column + 0.16)}] [expr {$y + 0.13}]
+    latch_via $column $y
+    return $column
 }
