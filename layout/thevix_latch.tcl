@@ -205,7 +205,8 @@ proc thevix_latch {} {
     set hold_step 4.9
     # TEST rises past the right end of both gate buses
     set test_column 84.7
-    # feeds and sinks, strips side by side from the left: name l strips, net at the first strip, net at the last
+    # feeds and sinks, strips lying along the bank and stacked from the bottom, the free heads on the left:
+    # name l strips, net at the lowest strip, net at the highest
     set feeds {
         xfeed_ra 34.0 2 sink_a feed_a
         xfeed_rc 134.0 4 CLK feed_c
@@ -214,9 +215,11 @@ proc thevix_latch {} {
         xfeed_rf 134.0 4 sn feed_f
         xfeed_rb 34.0 2 sink_b feed_b
     }
-    set feed_first 75.32
-    # test load, its node end on the right
-    set load_last 72.8
+    # right end of the longest strips
+    set feed_right 92.4
+    # test load in two rows, the lower from VSS on the left, the upper back from the right to the node end
+    set load_left 2.6
+    set load_lower 29
     set top_pads {
         RAMPA 2.1
         CMPA 30.1
@@ -256,14 +259,32 @@ proc thevix_latch {} {
         incr index
     }
     lappend rising TEST $test_column
-    set strips {}
-    set x $feed_first
+    set load_node [expr {$load_left + 0.83}]
+    lappend rising TNODE [latch_snap $load_node $grid]
+
+    # each feed's free heads step left on met1 to free grid columns, the lowest strip's to the nearest
+    set length 0
     foreach {name l count first last} $feeds {
-        lappend strips [list $name $l $count $x $first $last]
-        lappend rising $first [latch_snap $x $grid] $last [latch_snap [expr {$x + ($count - 1) * 0.83}] $grid]
-        set x [expr {$x + $count * 0.83}]
+        set length [expr {max($length, $l / $count + 4.16)}]
     }
-    lappend rising TNODE [latch_snap $load_last $grid]
+    set feed_left [expr {$feed_right - $length}]
+    set column [latch_snap [expr {$feed_left - 0.5 - $grid / 2.0}] $grid]
+    set taken [lmap {net x} $rising {format %.2f $x}]
+    set strips {}
+    set row 0
+    foreach {name l count first last} $feeds {
+        set ends {}
+        foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
+            while {[format %.2f $column] in $taken} {
+                set column [expr {$column - $grid}]
+            }
+            lappend rising $net $column
+            lappend ends $strip $column
+            set column [expr {$column - $grid}]
+        }
+        lappend strips [list $name $l $count $row $first $last $ends]
+        incr row $count
+    }
     foreach {net x} $rising {
         foreach {other y} $rising {
             if {$other ne $net && abs($x - $y) < 0.69} {
@@ -310,12 +331,13 @@ proc thevix_latch {} {
     # vertical stack
     set pitch 0.48
     set band_bottom 1.8
-    set strip 0
-    foreach {name l count first last} $feeds {
-        set strip [expr {max($strip, $l / $count)}]
+    set feed_base [expr {$band_bottom + 0.6}]
+    set band_top [expr {$feed_base + ($row - 1) * 0.83 + 0.175}]
+    set load_height [expr {4.16 + 0.51}]
+    set upper_load [expr {$band_bottom + $load_height + 1.5}]
+    if {$upper_load + $load_height > $band_top} {
+        error "the test load stands above the feeds"
     }
-    set band_top [expr {$band_bottom + $strip + 4.16}]
-    set head_y [expr {$band_top - 0.4}]
     set low_row [expr {$band_top + 1.6}]
     set high_row [expr {$low_row + 1.6}]
     set bank_base [expr {$high_row + 1.0}]
@@ -486,28 +508,38 @@ proc thevix_latch {} {
     }
     dict lappend lifts TEST [list $test_column [tcl::mathfunc::min {*}$bottom]]
 
-    # feeds and sinks, heads up; each terminal head steps aside on met1 to the bank grid
+    # feeds and sinks, turned to lie along the bank
     foreach entry $strips {
-        lassign $entry name l count x first last
-        set segment [expr {$l / $count}]
-        latch_put $name sky130_fd_pr__res_high_po_0p35 [expr {$x + ($count - 1) * 0.83 / 2.0}] \
-            [expr {$band_top - ($segment + 4.16) / 2.0}] w 0.35 l $segment nx $count guard 0
-        latch_chain $x $count [expr {$band_top - $segment - 4.16}] $band_top bottom
-        foreach {net head} [list $first $x $last [expr {$x + ($count - 1) * 0.83}]] {
-            dict lappend lifts $net [list [latch_head $head $head_y $grid] $head_y]
+        lassign $entry name l count row first last ends
+        set length [expr {$l / $count + 4.16}]
+        set y [expr {$feed_base + $row * 0.83}]
+        latch_put $name sky130_fd_pr__res_high_po_0p35 [expr {$feed_left + $length / 2.0}] \
+            [expr {$y + ($count - 1) * 0.83 / 2.0}] w 0.35 l [expr {$l / $count}] nx $count guard 0 turned 90
+        latch_chain_turned $feed_left [expr {$feed_left + $length}] $y $count
+        foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
+            set column [dict get $ends $strip]
+            set y [expr {$feed_base + $strip * 0.83}]
+            latch_rect metal1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$feed_left + 1.0}] [expr {$y + 0.13}]
+            latch_via $column $y
+            dict lappend lifts $net [list $column $y]
         }
     }
 
-    # test load, chained from the node end on the right down to VSS on the left
+    # test load, chained from VSS at the left of the lower row and back along the upper row to the node end
     set segment 0.51
-    set load_top [expr {$band_bottom + 4.16 + $segment}]
-    set first [expr {$load_last - 56 * 0.83}]
-    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$load_last - 28 * 0.83}] [expr {($band_bottom + $load_top) / 2.0}] \
-        w 0.35 l $segment nx 57 guard 0
-    latch_chain $first 57 $band_bottom $load_top top
-    set y [expr {$load_top - 0.4}]
-    dict lappend lifts TNODE [list [latch_head $load_last $y $grid] $y]
-    latch_rect metal1 [expr {$first - 0.125}] 0.8 [expr {$first + 0.125}] [expr {$band_bottom + 1.0}]
+    set upper [expr {$load_lower - 1}]
+    set lower_top [expr {$band_bottom + $load_height}]
+    latch_put xload_lower sky130_fd_pr__res_high_po_0p35 [expr {$load_left + ($load_lower - 1) * 0.83 / 2.0}] \
+        [expr {$band_bottom + $load_height / 2.0}] w 0.35 l $segment nx $load_lower guard 0
+    latch_put xload_upper sky130_fd_pr__res_high_po_0p35 [expr {$load_node + ($upper - 1) * 0.83 / 2.0}] \
+        [expr {$upper_load + $load_height / 2.0}] w 0.35 l $segment nx $upper guard 0
+    latch_chain $load_left $load_lower $band_bottom $lower_top top
+    latch_chain $load_node $upper $upper_load [expr {$upper_load + $load_height}] top
+    set x [expr {$load_left + ($load_lower - 1) * 0.83}]
+    latch_rect metal1 [expr {$x - 0.125}] [expr {$lower_top - 1.0}] [expr {$x + 0.125}] [expr {$upper_load + 1.0}]
+    set y [expr {$upper_load + 0.4}]
+    dict lappend lifts TNODE [list [latch_head $load_node $y $grid] $y]
+    latch_rect metal1 [expr {$load_left - 0.125}] 0.8 [expr {$load_left + 0.125}] [expr {$band_bottom + 1.0}]
 
     # bank tracks, with the drops from above and the lifts from below
     dict for {net track} $bank_track {
@@ -563,13 +595,22 @@ proc thevix_latch {} {
     return $pads
 }
 
-# a generated device whose own origin lands on x y
+# a generated device whose own origin lands on x y, turned by Magic's orientation in turned (90) if given
 proc latch_put {instance device x y args} {
+    set turn 0
+    if {[dict exists $args turned]} {
+        set turn [dict get $args turned]
+        dict unset args turned
+    }
     place $instance $device 0 0 {*}$args
     set cell [instance list celldef $instance]
     select cell $instance
     delete
-    getcell $cell child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    if {$turn} {
+        getcell $cell $turn child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    } else {
+        getcell $cell child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    }
     identify $instance
     select clear
 }
@@ -631,4 +672,17 @@ proc latch_head {x y step} {
     latch_rect metal1 [expr {min($x - 0.125, $column - 0.16)}] [expr {$y - 0.13}] [expr {max($x + 0.125, $column + 0.16)}] [expr {$y + 0.13}]
     latch_via $column $y
     return $column
+}
+
+# series jumpers on the heads of turned strips stacked from y, the first at the right end; the two ends stay open
+proc latch_chain_turned {left right y strips} {
+    for {set strip 0} {$strip < $strips - 1} {incr strip} {
+        set y1 [expr {$y + $strip * 0.83 - 0.125}]
+        set y2 [expr {$y1 + 0.83 + 0.25}]
+        if {$strip % 2 == 0} {
+            latch_rect metal1 [expr {$right - 1.0}] $y1 [expr {$right - 0.5}] $y2
+        } else {
+            latch_rect metal1 [expr {$left + 0.5}] $y1 [expr {$left + 1.0}] $y2
+        }
+    }
 }
