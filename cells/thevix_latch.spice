@@ -207,14 +207,17 @@ xhold_testa testa TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 
 xhold_testb_n testb_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_testb testb TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_rst rst TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_sn sn TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_qb qb TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_q q TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_disa disa TEST VDD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_disb disb TEST VDD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_qbn qbn TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_sa_n sa_n TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_sb_n sb_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_clk_n clk_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_clk CLK TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/20 um, about 3.8 uA at tt, on the steering gates and the two outputs fed in phase b: with 8 um there the
+* idle steering gate sat 26 mV lower at ff_hot, its switch leaked 0.2 uA more into the loaded ramp, the fed lows
+* rose, and the test node rose about 12 mV
+xhold_sn sn TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_sa_n sa_n TEST phase_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_sb_n sb_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_clk_n clk_n TEST PHASE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends thevix_latch

@@ -178,33 +178,29 @@ proc thevix_latch {} {
         feed_b 92.05
         TEST 13.65
     }
-    # test holds in slot order along the bank, each near its node's drop; the slots alternate between two rows
-    # half a step apart, so the lower row's wires rise between the upper row's
-    # name node line
+    # test holds in order along the bank, each near its node's drop and dealt to the rows in turn
+    # name node line l
     set holds {
-        xhold_phase_n phase_n PHASE
-        xhold_testa_n testa_n phase_n
-        xhold_disa disa VDD
-        xhold_sb_n sb_n PHASE
-        xhold_qbn qbn phase_n
-        xhold_qb qb PHASE
-        xhold_q q phase_n
-        xhold_sn sn PHASE
-        xhold_clk_n clk_n PHASE
-        xhold_clk CLK phase_n
-        xhold_sa_n sa_n phase_n
-        xhold_disb disb VDD
-        xhold_testa testa PHASE
-        xhold_testb_n testb_n PHASE
-        xhold_rst rst PHASE
-        xhold_testb testb phase_n
+        xhold_phase_n phase_n PHASE 8
+        xhold_testa_n testa_n phase_n 8
+        xhold_disa disa VDD 8
+        xhold_sb_n sb_n PHASE 20
+        xhold_qbn qbn phase_n 8
+        xhold_qb qb PHASE 8
+        xhold_q q phase_n 8
+        xhold_sn sn PHASE 20
+        xhold_clk_n clk_n PHASE 20
+        xhold_clk CLK phase_n 8
+        xhold_sa_n sa_n phase_n 20
+        xhold_disb disb VDD 8
+        xhold_testa testa PHASE 8
+        xhold_testb_n testb_n PHASE 8
+        xhold_rst rst PHASE 8
+        xhold_testb testb phase_n 8
     }
     set hold_model nfet_01v8_lvt
-    set hold_l 8.0
-    set hold_first 5.95
-    set hold_step 4.9
-    # TEST rises past the right end of both gate buses
-    set test_column 84.7
+    set hold_rows 3
+    set hold_left 1.2
     # feeds and sinks, strips lying along the bank and stacked from the bottom, the free heads on the left:
     # name l strips, net at the lowest strip, net at the highest
     set feeds {
@@ -239,28 +235,35 @@ proc thevix_latch {} {
     # bank columns: drops come down from the logic rows on odd multiples of 0.35 um, and every wire that rises
     # from a hold, a resistor head or the gate buses takes a multiple of 0.7 um, so no two meet
     set grid 0.7
-    # a hold's source and drain wires stand on the first odd multiple of 0.35 um past its contacts
-    set offset [expr {(ceil(($hold_l / 2.0 + 0.4) / $grid - 0.5) + 0.5) * $grid}]
-    if {[latch_off_grid [expr {$hold_first - $grid / 2.0}] $grid] || [latch_off_grid $hold_step $grid]
-            || $hold_step < $offset + $grid / 2.0} {
-        error "hold slots at $hold_first step $hold_step leave the bank grid"
-    }
+    set load_node [expr {$load_left + 0.83}]
+    set rising [list TNODE [latch_snap $load_node $grid]]
+    set taken [list [format %.2f [latch_snap $load_node $grid]]]
     set slots {}
-    set rising {}
+    set ends [lrepeat $hold_rows $hold_left]
     set index 0
-    foreach {name node line} $holds {
-        set x [expr {$hold_first + $index * $hold_step}]
+    foreach {name node line l} $holds {
+        set row [expr {$index % $hold_rows}]
+        # a hold's source and drain wires stand an odd multiple of 0.35 um from its centre, the first past
+        # its contacts, and the hold moves along its row until both miss every wire already placed
+        set offset [expr {(ceil(($l / 2.0 + 0.4) / $grid - 0.5) + 0.5) * $grid}]
+        set x [expr {ceil(([lindex $ends $row] + $offset + 0.7 - $grid / 2.0) / $grid - 0.001) * $grid + $grid / 2.0}]
+        while {[lsearch -exact $taken [format %.2f [expr {$x - $offset}]]] >= 0
+                || [lsearch -exact $taken [format %.2f [expr {$x + $offset}]]] >= 0} {
+            set x [expr {$x + $grid}]
+        }
+        lset ends $row [expr {$x + $offset}]
         # node on the side of its drop
         set side [expr {[dict get $drop $node] < $x ? -1 : 1}]
         set node_x [expr {$x + $side * $offset}]
         set line_x [expr {$x - $side * $offset}]
-        lappend slots [list $name $x [expr {$index % 2}] $node $node_x $line $line_x]
+        lappend slots [list $name $l $x $row $node $node_x $line $line_x]
         lappend rising $node $node_x $line $line_x
+        lappend taken [format %.2f $node_x] [format %.2f $line_x]
         incr index
     }
+    # TEST rises past the right end of every gate bus
+    set test_column [expr {[latch_snap [tcl::mathfunc::max {*}$ends] $grid] + $grid}]
     lappend rising TEST $test_column
-    set load_node [expr {$load_left + 0.83}]
-    lappend rising TNODE [latch_snap $load_node $grid]
 
     # each feed's free heads step left on met1 to free grid columns, the lowest strip's to the nearest
     set length 0
@@ -339,8 +342,7 @@ proc thevix_latch {} {
         error "the test load stands above the feeds"
     }
     set low_row [expr {$band_top + 1.6}]
-    set high_row [expr {$low_row + 1.6}]
-    set bank_base [expr {$high_row + 1.0}]
+    set bank_base [expr {$low_row + ($hold_rows - 1) * 1.6 + 1.0}]
     set ring_bottom [expr {$bank_base + ($bank_tracks - 1) * $pitch + 0.6}]
     set well_bottom [expr {$ring_bottom + 0.8 + 0.5}]
     set vdd_bottom [expr {$well_bottom + 0.3}]
@@ -472,12 +474,12 @@ proc thevix_latch {} {
     # holds, gate contacts below on one bus a row
     set buses {}
     foreach slot $slots {
-        lassign $slot name x row node node_x line line_x
-        set y [expr {$row ? $low_row : $high_row}]
-        latch_put $name sky130_fd_pr__$hold_model $x $y w 0.42 l $hold_l nf 1 guard 0 topc 0 botc 1
+        lassign $slot name l x row node node_x line line_x
+        set y [expr {$low_row + ($hold_rows - 1 - $row) * 1.6}]
+        latch_put $name sky130_fd_pr__$hold_model $x $y w 0.42 l $l nf 1 guard 0 topc 0 botc 1
         set contact [expr {$y + 0.155}]
         foreach {net column} [list $node $node_x $line $line_x] {
-            set inner [expr {$x + ($column > $x ? 1 : -1) * ($hold_l / 2.0 + 0.03)}]
+            set inner [expr {$x + ($column > $x ? 1 : -1) * ($l / 2.0 + 0.03)}]
             set outer [expr {$column + ($column > $x ? 0.16 : -0.16)}]
             latch_rect metal1 [expr {min($inner, $outer)}] [expr {$contact - 0.13}] [expr {max($inner, $outer)}] [expr {$contact + 0.13}]
             latch_via $column $contact
@@ -490,8 +492,8 @@ proc thevix_latch {} {
             }
         }
         set gate [expr {$y - 0.33}]
-        set left [expr {$x - $hold_l / 2.0 + 0.02}]
-        set right [expr {$x + $hold_l / 2.0 - 0.02}]
+        set left [expr {$x - $l / 2.0 + 0.02}]
+        set right [expr {$x + $l / 2.0 - 0.02}]
         if {[dict exists $buses $gate]} {
             lassign [dict get $buses $gate] low high
             dict set buses $gate [list [expr {min($low, $left)}] [expr {max($high, $right)}]]
@@ -595,7 +597,7 @@ proc thevix_latch {} {
     return $pads
 }
 
-# a generated device whose own origin lands on x y, turned by Magic's orientation in turned (90) if given
+# a generated device whose own origin lands on x y, turned by Magic's orientation (90) when asked
 proc latch_put {instance device x y args} {
     set turn 0
     if {[dict exists $args turned]} {
@@ -660,10 +662,6 @@ proc latch_chain {x strips bottom top first} {
 # a multiple of step, to the nearest
 proc latch_snap {x step} {
     return [expr {round($x / $step) * $step}]
-}
-
-proc latch_off_grid {x step} {
-    return [expr {abs($x - [latch_snap $x $step]) > 0.001}]
 }
 
 # via on the bank grid beside a resistor head, joined to the head on met1; returns its x
