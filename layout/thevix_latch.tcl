@@ -276,16 +276,16 @@ proc thevix_latch {} {
     set strips {}
     set row 0
     foreach {name l count first last} $feeds {
-        set ends {}
+        set heads {}
         foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
             while {[format %.2f $column] in $taken} {
                 set column [expr {$column - $grid}]
             }
             lappend rising $net $column
-            lappend ends $strip $column
+            lappend heads $strip $column
             set column [expr {$column - $grid}]
         }
-        lappend strips [list $name $l $count $row $first $last $ends]
+        lappend strips [list $name $l $count $row $first $last $heads]
         incr row $count
     }
     foreach {net x} $rising {
@@ -512,14 +512,14 @@ proc thevix_latch {} {
 
     # feeds and sinks, turned to lie along the bank
     foreach entry $strips {
-        lassign $entry name l count row first last ends
+        lassign $entry name l count row first last heads
         set length [expr {$l / $count + 4.16}]
         set y [expr {$feed_base + $row * 0.83}]
         latch_put $name sky130_fd_pr__res_high_po_0p35 [expr {$feed_left + $length / 2.0}] \
             [expr {$y + ($count - 1) * 0.83 / 2.0}] w 0.35 l [expr {$l / $count}] nx $count guard 0 turned 90
         latch_chain_turned $feed_left [expr {$feed_left + $length}] $y $count
         foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
-            set column [dict get $ends $strip]
+            set column [dict get $heads $strip]
             set y [expr {$feed_base + $strip * 0.83}]
             latch_rect metal1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$feed_left + 1.0}] [expr {$y + 0.13}]
             latch_via $column $y
