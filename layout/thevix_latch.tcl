@@ -4,10 +4,9 @@ proc thevix_latch {} {
 
     set width 94.0
     set logic_tracks 21
-    set bank_tracks 13
-    # the device order was chosen by hand, in loop order; the columns, the tracks below and the bank's
-    # track numbers were worked out once from that order by a one-off script that is not kept, so these
-    # tables are the source
+    # the device order was chosen by hand, in loop order, and the logic channel's tracks and columns were
+    # worked out once from that order by a one-off script that is not kept, so these tables are the source;
+    # the bank below the rows is placed and routed here
     # name model w l row x left gate right
     set devices {
         xphn_n nfet_01v8 0.42 0.15 n 2.8 VSS PHASE phase_n
@@ -177,61 +176,46 @@ proc thevix_latch {} {
         feed_f 85.05
         TNODE 85.75
         feed_b 92.05
+        TEST 13.65
     }
-    # bank channel track of each net, counted up from the resistor heads
-    set bank_track {
-        feed_a 0
-        feed_b 0
-        phase_n 0
-        PHASE 1
-        feed_e 1
-        disa 2
-        feed_f 2
-        qb 2
-        qbn 2
-        sb_n 2
-        testa_n 2
-        feed_c 3
-        sn 3
-        sink_a 4
-        CLK 5
-        cmpb_n 5
-        disb 5
-        q 5
-        sa_n 5
-        feed_d 6
-        clk_n 7
-        rst 7
-        testa 7
-        testb 8
-        testb_n 8
-        sink_b 9
+    # test holds in order along the bank, each near its node's drop and dealt to the rows in turn
+    # name node line l
+    set holds {
+        xhold_phase_n phase_n PHASE 8
+        xhold_testa_n testa_n phase_n 8
+        xhold_disa disa VDD 8
+        xhold_sb_n sb_n PHASE 20
+        xhold_qbn qbn phase_n 8
+        xhold_qb qb PHASE 8
+        xhold_q q phase_n 8
+        xhold_sn sn PHASE 20
+        xhold_clk_n clk_n PHASE 20
+        xhold_clk CLK phase_n 8
+        xhold_sa_n sa_n phase_n 20
+        xhold_disb disb VDD 8
+        xhold_testa testa PHASE 8
+        xhold_testb_n testb_n PHASE 8
+        xhold_rst rst PHASE 8
+        xhold_testb testb phase_n 8
     }
-    # name l strips x of the first strip, net at the first strip, net at the last
-    set bank {
-        xhold_phase_n 672.0 6 2.595 phase_n PHASE
-        xhold_testa_n 672.0 6 7.575 testa_n phase_n
-        xhold_disa 672.0 6 12.555 VDD disa
-        xhold_sb_n 672.0 6 17.535 PHASE sb_n
-        xhold_qbn 672.0 6 22.515 qbn phase_n
-        xhold_qb 672.0 6 27.495 PHASE qb
-        xfeed_rf 134.0 2 32.475 feed_f sn
-        xhold_sn 672.0 6 34.135 PHASE sn
-        xhold_q 672.0 6 39.115 phase_n q
-        xfeed_rc 134.0 2 44.095 feed_c CLK
-        xhold_clk 672.0 6 45.755 phase_n CLK
-        xfeed_rd 134.0 2 50.735 feed_d clk_n
-        xhold_clk_n 672.0 6 52.395 PHASE clk_n
-        xhold_sa_n 672.0 6 57.375 phase_n sa_n
-        xhold_disb 672.0 6 62.355 VDD disb
-        xhold_testa 672.0 6 67.335 PHASE testa
-        xhold_testb_n 672.0 6 72.315 PHASE testb_n
-        xhold_testb 672.0 6 77.295 phase_n testb
-        xhold_rst 672.0 6 82.275 PHASE rst
-        xfeed_ra 34.0 2 87.255 sink_a feed_a
-        xfeed_re 134.0 2 88.915 feed_e cmpb_n
-        xfeed_rb 34.0 2 90.575 sink_b feed_b
+    set hold_model nfet_01v8_lvt
+    set hold_rows 3
+    set hold_left 1.2
+    # feeds and sinks, strips lying along the bank and stacked from the bottom, the free heads on the left:
+    # name l strips, net at the lowest strip, net at the highest
+    set feeds {
+        xfeed_ra 34.0 2 sink_a feed_a
+        xfeed_rc 134.0 4 CLK feed_c
+        xfeed_re 134.0 4 cmpb_n feed_e
+        xfeed_rd 134.0 4 clk_n feed_d
+        xfeed_rf 134.0 4 sn feed_f
+        xfeed_rb 34.0 2 sink_b feed_b
     }
+    # right end of the longest strips
+    set feed_right 92.4
+    # test load in two rows, the lower from VSS on the left, the upper back from the right to the node end
+    set load_left 2.6
+    set load_lower 29
     set top_pads {
         RAMPA 2.1
         CMPA 30.1
@@ -248,12 +232,117 @@ proc thevix_latch {} {
     }
     set vdd_pads {4.0 47.0 90.0}
 
+    # bank columns: drops come down from the logic rows on odd multiples of 0.35 um, and every wire that rises
+    # from a hold, a resistor head or the gate buses takes a multiple of 0.7 um, so no two meet
+    set grid 0.7
+    set load_node [expr {$load_left + 0.83}]
+    set rising [list TNODE [latch_snap $load_node $grid]]
+    set taken [list [format %.2f [latch_snap $load_node $grid]]]
+    set slots {}
+    set ends [lrepeat $hold_rows $hold_left]
+    set index 0
+    foreach {name node line l} $holds {
+        set row [expr {$index % $hold_rows}]
+        # a hold's source and drain wires stand an odd multiple of 0.35 um from its centre, the first past
+        # its contacts, and the hold moves along its row until both miss every wire already placed
+        set offset [expr {(ceil(($l / 2.0 + 0.4) / $grid - 0.5) + 0.5) * $grid}]
+        set x [expr {ceil(([lindex $ends $row] + $offset + 0.7 - $grid / 2.0) / $grid - 0.001) * $grid + $grid / 2.0}]
+        while {[lsearch -exact $taken [format %.2f [expr {$x - $offset}]]] >= 0
+                || [lsearch -exact $taken [format %.2f [expr {$x + $offset}]]] >= 0} {
+            set x [expr {$x + $grid}]
+        }
+        lset ends $row [expr {$x + $offset}]
+        # node on the side of its drop
+        set side [expr {[dict get $drop $node] < $x ? -1 : 1}]
+        set node_x [expr {$x + $side * $offset}]
+        set line_x [expr {$x - $side * $offset}]
+        lappend slots [list $name $l $x $row $node $node_x $line $line_x]
+        lappend rising $node $node_x $line $line_x
+        lappend taken [format %.2f $node_x] [format %.2f $line_x]
+        incr index
+    }
+    # TEST rises past the right end of every gate bus
+    set test_column [expr {[latch_snap [tcl::mathfunc::max {*}$ends] $grid] + $grid}]
+    lappend rising TEST $test_column
+
+    # each feed's free heads step left on met1 to free grid columns, the lowest strip's to the nearest
+    set length 0
+    foreach {name l count first last} $feeds {
+        set length [expr {max($length, $l / $count + 4.16)}]
+    }
+    set feed_left [expr {$feed_right - $length}]
+    set column [latch_snap [expr {$feed_left - 0.5 - $grid / 2.0}] $grid]
+    set taken [lmap {net x} $rising {format %.2f $x}]
+    set strips {}
+    set row 0
+    foreach {name l count first last} $feeds {
+        set heads {}
+        foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
+            while {[format %.2f $column] in $taken} {
+                set column [expr {$column - $grid}]
+            }
+            lappend rising $net $column
+            lappend heads $strip $column
+            set column [expr {$column - $grid}]
+        }
+        lappend strips [list $name $l $count $row $first $last $heads]
+        incr row $count
+    }
+    foreach {net x} $rising {
+        foreach {other y} $rising {
+            if {$other ne $net && abs($x - $y) < 0.69} {
+                error "bank columns of $net and $other at $x and $y"
+            }
+        }
+        foreach {other y} $drop {
+            if {$other ne $net && abs($x - $y) < 0.34} {
+                error "bank column of $net at $x meets the drop of $other at $y"
+            }
+        }
+    }
+
+    # bank tracks, left edge first, each net on the lowest track that is free that far along
+    set spans [dict create]
+    foreach {net x} [concat $drop $rising] {
+        if {$net eq "VDD"} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set ends {}
+    set bank_track [dict create]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] low high
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.54 > $low} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set bank_track $net $track
+    }
+    set bank_tracks [llength $ends]
+
     # vertical stack
     set pitch 0.48
-    set load_bottom 1.8
-    set hold_bottom 7.6
-    set hold_top [expr {$hold_bottom + 672.0 / 6 + 4.16}]
-    set bank_base [expr {$hold_top + 1.0}]
+    set band_bottom 1.8
+    set feed_base [expr {$band_bottom + 0.6}]
+    set band_top [expr {$feed_base + ($row - 1) * 0.83 + 0.175}]
+    set load_height [expr {4.16 + 0.51}]
+    set upper_load [expr {$band_bottom + $load_height + 1.5}]
+    if {$upper_load + $load_height > $band_top} {
+        error "the test load stands above the feeds"
+    }
+    set low_row [expr {$band_top + 1.6}]
+    set bank_base [expr {$low_row + ($hold_rows - 1) * 1.6 + 1.0}]
     set ring_bottom [expr {$bank_base + ($bank_tracks - 1) * $pitch + 0.6}]
     set well_bottom [expr {$ring_bottom + 0.8 + 0.5}]
     set vdd_bottom [expr {$well_bottom + 0.3}]
@@ -381,50 +470,106 @@ proc thevix_latch {} {
         }
     }
 
-    # resistor bank
-    set head_y [expr {$hold_top - 0.4}]
-    set heads [dict create]
-    foreach {name l strips x first last} $bank {
-        set segment [expr {$l / $strips}]
-        set centre [expr {$x + ($strips - 1) * 0.83 / 2.0}]
-        latch_put $name sky130_fd_pr__res_high_po_0p35 $centre [expr {$hold_top - ($segment + 4.16) / 2.0}] \
-            w 0.35 l $segment nx $strips guard 0
-        latch_chain $x $strips [expr {$hold_top - $segment - 4.16}] $hold_top bottom
-        dict lappend heads $first $x
-        dict lappend heads $last [expr {$x + ($strips - 1) * 0.83}]
+    set lifts [dict create]
+    # holds, gate contacts below on one bus a row
+    set buses {}
+    foreach slot $slots {
+        lassign $slot name l x row node node_x line line_x
+        set y [expr {$low_row + ($hold_rows - 1 - $row) * 1.6}]
+        latch_put $name sky130_fd_pr__$hold_model $x $y w 0.42 l $l nf 1 guard 0 topc 0 botc 1
+        set contact [expr {$y + 0.155}]
+        foreach {net column} [list $node $node_x $line $line_x] {
+            set inner [expr {$x + ($column > $x ? 1 : -1) * ($l / 2.0 + 0.03)}]
+            set outer [expr {$column + ($column > $x ? 0.16 : -0.16)}]
+            latch_rect metal1 [expr {min($inner, $outer)}] [expr {$contact - 0.13}] [expr {max($inner, $outer)}] [expr {$contact + 0.13}]
+            latch_via $column $contact
+            if {$net eq "VDD"} {
+                set y2 [expr {$vdd_bottom + 0.4}]
+                latch_rect metal2 [expr {$column - 0.07}] $contact [expr {$column + 0.07}] $y2
+                latch_via $column $y2
+            } else {
+                dict lappend lifts $net [list $column $contact]
+            }
+        }
+        set gate [expr {$y - 0.33}]
+        set left [expr {$x - $l / 2.0 + 0.02}]
+        set right [expr {$x + $l / 2.0 - 0.02}]
+        if {[dict exists $buses $gate]} {
+            lassign [dict get $buses $gate] low high
+            dict set buses $gate [list [expr {min($low, $left)}] [expr {max($high, $right)}]]
+        } else {
+            dict set buses $gate [list $left $right]
+        }
     }
-    foreach {net x} $drop {
-        if {$net eq "TNODE"} continue
-        set y [expr {$bank_base + [dict get $bank_track $net] * $pitch}]
-        latch_rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $vdd_bottom
-        latch_via $x $y
-        set xs [list $x]
-        foreach head [dict get $heads $net] {
-            latch_rect metal2 [expr {$head - 0.07}] $head_y [expr {$head + 0.07}] $y
-            latch_via $head $y
-            latch_via $head $head_y
-            lappend xs $head
+    set bottom {}
+    dict for {gate span} $buses {
+        lassign $span low high
+        latch_rect metal1 $low [expr {$gate - 0.115}] [expr {max($high, $test_column + 0.16)}] [expr {$gate + 0.115}]
+        latch_via $test_column $gate
+        lappend bottom $gate
+    }
+    dict lappend lifts TEST [list $test_column [tcl::mathfunc::min {*}$bottom]]
+
+    # feeds and sinks, turned to lie along the bank
+    foreach entry $strips {
+        lassign $entry name l count row first last heads
+        set length [expr {$l / $count + 4.16}]
+        set y [expr {$feed_base + $row * 0.83}]
+        latch_put $name sky130_fd_pr__res_high_po_0p35 [expr {$feed_left + $length / 2.0}] \
+            [expr {$y + ($count - 1) * 0.83 / 2.0}] w 0.35 l [expr {$l / $count}] nx $count guard 0 turned 90
+        latch_chain_turned $feed_left [expr {$feed_left + $length}] $y $count
+        foreach {net strip} [list $first $row $last [expr {$row + $count - 1}]] {
+            set column [dict get $heads $strip]
+            set y [expr {$feed_base + $strip * 0.83}]
+            latch_rect metal1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$feed_left + 1.0}] [expr {$y + 0.13}]
+            latch_via $column $y
+            dict lappend lifts $net [list $column $y]
+        }
+    }
+
+    # test load, chained from VSS at the left of the lower row and back along the upper row to the node end
+    set segment 0.51
+    set upper [expr {$load_lower - 1}]
+    set lower_top [expr {$band_bottom + $load_height}]
+    latch_put xload_lower sky130_fd_pr__res_high_po_0p35 [expr {$load_left + ($load_lower - 1) * 0.83 / 2.0}] \
+        [expr {$band_bottom + $load_height / 2.0}] w 0.35 l $segment nx $load_lower guard 0
+    latch_put xload_upper sky130_fd_pr__res_high_po_0p35 [expr {$load_node + ($upper - 1) * 0.83 / 2.0}] \
+        [expr {$upper_load + $load_height / 2.0}] w 0.35 l $segment nx $upper guard 0
+    latch_chain $load_left $load_lower $band_bottom $lower_top top
+    latch_chain $load_node $upper $upper_load [expr {$upper_load + $load_height}] top
+    set x [expr {$load_left + ($load_lower - 1) * 0.83}]
+    latch_rect metal1 [expr {$x - 0.125}] [expr {$lower_top - 1.0}] [expr {$x + 0.125}] [expr {$upper_load + 1.0}]
+    set y [expr {$upper_load + 0.4}]
+    dict lappend lifts TNODE [list [latch_head $load_node $y $grid] $y]
+    latch_rect metal1 [expr {$load_left - 0.125}] 0.8 [expr {$load_left + 0.125}] [expr {$band_bottom + 1.0}]
+
+    # bank tracks, with the drops from above and the lifts from below
+    dict for {net track} $bank_track {
+        set y [expr {$bank_base + $track * $pitch}]
+        set xs {}
+        if {[dict exists $drop $net]} {
+            set x [dict get $drop $net]
+            latch_rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $vdd_bottom
+            latch_via $x $y
+            lappend xs $x
+        }
+        if {[dict exists $lifts $net]} {
+            foreach point [dict get $lifts $net] {
+                lassign $point x low
+                latch_rect metal2 [expr {$x - 0.07}] $low [expr {$x + 0.07}] $y
+                latch_via $x $y
+                lappend xs $x
+            }
+        }
+        # a drop and a lift of one net half a grid step apart are joined in met2
+        set xs [lsort -real $xs]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < 0.5} {
+                latch_rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+            }
         }
         latch_rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
     }
-    foreach head [dict get $heads VDD] {
-        set y [expr {$vdd_bottom + 0.4}]
-        latch_rect metal2 [expr {$head - 0.07}] $head_y [expr {$head + 0.07}] $y
-        latch_via $head $y
-        latch_via $head $head_y
-    }
-
-    # test load, chained from the node end on the right down to VSS on the left
-    set segment 0.51
-    set load_top [expr {$load_bottom + 4.16 + $segment}]
-    set node [dict get $drop TNODE]
-    set first [expr {$node - 56 * 0.83}]
-    latch_put xload sky130_fd_pr__res_high_po_0p35 [expr {$node - 28 * 0.83}] [expr {($load_bottom + $load_top) / 2.0}] \
-        w 0.35 l $segment nx 57 guard 0
-    latch_chain $first 57 $load_bottom $load_top top
-    latch_rect metal2 [expr {$node - 0.07}] [expr {$load_top - 0.4}] [expr {$node + 0.07}] $vdd_bottom
-    latch_via $node [expr {$load_top - 0.4}]
-    latch_rect metal1 [expr {$first - 0.125}] 0.8 [expr {$first + 0.125}] [expr {$load_bottom + 1.0}]
 
     # supply pads
     foreach x $vdd_pads {
@@ -452,13 +597,22 @@ proc thevix_latch {} {
     return $pads
 }
 
-# a generated device whose own origin lands on x y
+# a generated device whose own origin lands on x y, turned by Magic's orientation (90) when asked
 proc latch_put {instance device x y args} {
+    set turn 0
+    if {[dict exists $args turned]} {
+        set turn [dict get $args turned]
+        dict unset args turned
+    }
     place $instance $device 0 0 {*}$args
     set cell [instance list celldef $instance]
     select cell $instance
     delete
-    getcell $cell child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    if {$turn} {
+        getcell $cell $turn child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    } else {
+        getcell $cell child 0 0 parent [um [format %.3f $x]] [um [format %.3f $y]]
+    }
     identify $instance
     select clear
 }
@@ -501,6 +655,32 @@ proc latch_chain {x strips bottom top first} {
         } else {
             latch_rect metal1 $x1 [expr {$top - 1.0}] $x2 [expr {$top - 0.5}]
             set side bottom
+        }
+    }
+}
+
+# a multiple of step, to the nearest
+proc latch_snap {x step} {
+    return [expr {round($x / $step) * $step}]
+}
+
+# via on the bank grid beside a resistor head, joined to the head on met1; returns its x
+proc latch_head {x y step} {
+    set column [latch_snap $x $step]
+    latch_rect metal1 [expr {min($x - 0.125, $column - 0.16)}] [expr {$y - 0.13}] [expr {max($x + 0.125, $column + 0.16)}] [expr {$y + 0.13}]
+    latch_via $column $y
+    return $column
+}
+
+# series jumpers on the heads of turned strips stacked from y, the first at the right end; the two ends stay open
+proc latch_chain_turned {left right y strips} {
+    for {set strip 0} {$strip < $strips - 1} {incr strip} {
+        set y1 [expr {$y + $strip * 0.83 - 0.125}]
+        set y2 [expr {$y1 + 0.83 + 0.25}]
+        if {$strip % 2 == 0} {
+            latch_rect metal1 [expr {$right - 1.0}] $y1 [expr {$right - 0.5}] $y2
+        } else {
+            latch_rect metal1 [expr {$left + 0.5}] $y1 [expr {$left + 1.0}] $y2
         }
     }
 }
