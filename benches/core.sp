@@ -14,14 +14,14 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 ipb pb 0 4.5u
 
 * threshold at its typical level, behind the ladder's 25 kohm and its decoupling
-* 0.4668 V and 7.95 uA are VTH and the DAC's code-32 current at tt, from a scratch copy of the trim
-* bench's DAC sweep (doc/failures.rst, Crossings)
-vth_source vth_drive 0 0.4668
+* 0.4665 V and 7.75 uA are VTH and the DAC's code-32 current at tt, from a scratch copy of the trim
+* bench's DAC sweep with VTH written out (doc/failures.rst, Ramp capacitors on the re-drawn core)
+vth_source vth_drive 0 0.4665
 rth_source vth_drive vth 25k
 xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * charging current from the DAC's cascoded output
-ichg vdd ichg 7.95u
+ichg vdd ichg 7.75u
 
 xdut vdd vss en test phase pb vth ichg rampa rampb clk tnode thevix_core
 cclk clk vss 50f

@@ -258,8 +258,8 @@ proc thevix_comparator {} {
         pin $name $index metal2 {*}$box
         dict set ports $name [list metal2 {*}$box]
     }
-    # the VDD port sits at the left end, clear of the PB riser that the core takes up over the cell
-    foreach {name index y pad} [list VDD 1 $rail 0.6 VSS 2 0 3.4] {
+    # both supply ports at the left end, clear of the PB riser and the latch outputs that the core runs past the cell
+    foreach {name index y pad} [list VDD 1 $rail 0.6 VSS 2 0 0.6] {
         foreach x [dict get {VDD {0.6 3.4 8.0 17.0} VSS {0.6 3.4 8.0 12.0 16.0}} $name] {
             comparator::railpad $x $y
         }

@@ -70,38 +70,43 @@ proc core_pin {ports name index layer x1 y1 x2 y2} {
 proc thevix_core {} {
     global core_block
 
-    # floorplan: block origins, lower-left corners of the bottom plates
+    # floorplan: the latch at the bottom, the ramp capacitors over it and the comparators between them
+    # every track above the latch follows its height and the capacitors' side
     set width 112.5
-    set height 182.95
-    # the comparators stand 2 um apart, clear of the n-well spacing, about the core's middle
-    set core_block {
-        xlatch {thevix_latch 9.5 0}
-        xcmp_a {thevix_comparator 35.7 163.8}
-        xcmp_b {thevix_comparator 57.5 163.8}
-    }
-    set slots {
-        xlatch {9.5 0 103.5 150.4}
-        xcmp_a {35.7 163.8 55.5 177.15}
-        xcmp_b {57.5 163.8 77.3 177.15}
-    }
+    set latch_top 50.745
     # the bottom plate is 1.86 um wider than the capacitor, for its contact strip on the right
-    set ramp_side 21.77
-    set plates [list xcap_a {9.5 153.9} xcap_b [list [expr {103.5 - $ramp_side - 1.86}] 153.9]]
+    set ramp_side 21.05
+    set plate_y [expr {$latch_top + 3.5}]
+    set comparator_top [expr {$plate_y + $ramp_side + 1.48}]
+    set comparator_y [expr {$comparator_top - 13.35}]
+
+    # the comparators stand 2 um apart, clear of the n-well spacing, about the core's middle
+    set core_block [list \
+        xlatch [list thevix_latch 9.5 0] \
+        xcmp_a [list thevix_comparator 35.7 $comparator_y] \
+        xcmp_b [list thevix_comparator 57.5 $comparator_y]]
+    set slots [list \
+        xlatch [list 9.5 0 103.5 $latch_top] \
+        xcmp_a [list 35.7 $comparator_y 55.5 $comparator_top] \
+        xcmp_b [list 57.5 $comparator_y 77.3 $comparator_top]]
+    set plates [list xcap_a [list 9.5 $plate_y] xcap_b [list [expr {103.5 - $ramp_side - 1.86}] $plate_y]]
 
     # power trunks on met4 at both sides, x spans
     set trunks {VSS {0 2.9} VDD {3.3 6.2} VDD {106.3 109.2} VSS {109.6 112.5}}
 
-    # met3 tracks from the bottom: the latch's VDD rail, over the latch's top edge, the bottom-plate strap,
-    # under the comparators, then above the capacitors, whose dielectric keeps 1.34 um from any other met3
-    set latch_vdd {132.3 133.9}
-    set ichg_track 151.35
-    set plate_strap {152.1 154.0}
-    set out_track 163.1
-    set ramp_track 178.15
-    set vth_track 179.05
-    set comparator_vdd {179.65 181.15}
-    set en_track 181.75
-    set pb_track {182.35 182.95}
+    # met3 tracks from the bottom: the latch's VDD rail across its VDD pad, over the latch's top edge, the
+    # bottom-plate strap, under the comparators, then above the capacitors, whose dielectric keeps 1.34 um
+    # from any other met3
+    set latch_vdd [list [expr {$latch_top - 18.1}] [expr {$latch_top - 16.5}]]
+    set ichg_track [expr {$latch_top + 0.95}]
+    set plate_strap [list [expr {$latch_top + 1.7}] [expr {$latch_top + 3.6}]]
+    set out_track [expr {$comparator_y - 0.7}]
+    set ramp_track [expr {$comparator_top + 1.0}]
+    set vth_track [expr {$comparator_top + 1.9}]
+    set comparator_vdd [list [expr {$comparator_top + 2.5}] [expr {$comparator_top + 4.0}]]
+    set en_track [expr {$comparator_top + 4.6}]
+    set pb_track [list [expr {$comparator_top + 5.2}] [expr {$comparator_top + 5.8}]]
+    set height [lindex $pb_track 1]
 
     # side channels on met4, x of each wire; the clock keeps 0.9 um from the test node
     set channel {PHASE 6.8 TEST 7.7 EN 8.6 TNODE 104.1 CLK 105.6}
