@@ -52,11 +52,7 @@ meas tran tnode_a_early find v(xdut.tnode) at=1.5u
 meas tran tnode_b find v(xdut.tnode) at=4u
 meas tran tnode_b_early find v(xdut.tnode) at=3.5u
 let flag = (flag_a gt mid_end) + (flag_b gt mid_end)
-let settle = abs(tnode_a - tnode_a_early)
-if abs(tnode_b - tnode_b_early) gt settle
-  let settle = abs(tnode_b - tnode_b_early)
-end
-let tnode_settle_mv = settle * 1000
+let tnode_settle_mv = max(abs(tnode_a - tnode_a_early), abs(tnode_b - tnode_b_early))*1000
 echo "flag = $&flag"
 echo "tnode_a_v = $&tnode_a"
 echo "tnode_b_v = $&tnode_b"

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it at the worst corner
 and by recomputing its budgets. Each finding below held for the plan and was fixed there. The
 last column names the bench or run that covers it. A second reading of the plan added four cases,
-listed after the first twelve, a reading of the first cut's netlists added seven more, and a
-reading of the two-phase test state eight more.
+listed after the first twelve, a reading of the first cut's netlists added seven more, a reading of
+the two-phase test state eight more, and a reading of the drawn core eight more.
 
 First review
 ------------
@@ -263,9 +263,9 @@ reading could not settle a case.
      - With EN, TEST and CHK_EN low the macro draws 43 uA, about 18 uA of it through the logic
        test loads.
      - moderate
-     - Not fixed. The specification sets no current with EN low, and the supply row at code 63
-       is met. Switching the loads with TEST would add 16 devices to the fault list.
-     - ``supply`` bench (enabled only)
+     - Not fixed then, because the specification sets no current with EN low. Fixed under findings
+       33 and 34: the holds conduct only with TEST high.
+     - ``supply`` bench, the project's row ``disabled_current``
    * - 30
      - At a change of TRIM_IN0, ``testb_n`` leads ``testa`` by one gate, so VDD reaches the test
        node briefly through ``xpull_a`` and ``xtest_sw``.
@@ -282,6 +282,74 @@ reading could not settle a case.
 The review also found no fault counted from a node that the checker does not read, no positive
 loop through the loaded ramp, and the phase decode, masking, pull-ups, feeds and sinks as the
 table below gives them.
+
+Fifth review
+------------
+
+Held on the drawn and extracted core, its netlists and failure notes, partly by runs outside CI:
+oscillator runs over mismatch seeds on the schematic and on the extracted core, drift over seeds,
+the current with EN low and re-injected faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Mismatch spreads the untrimmed frequency (sigma 5.8% at tt) past the trim's spare reach (5.57% at
+       ff_hot and 6.48% at ss_cold). One seed puts code 0 at 8.417 MHz at ff_hot and another code 63 at
+       7.682 MHz at ss_cold, so those parts cannot be trimmed.
+     - serious
+     - Comparator pair and loads and the converter's copy and mirror sized for matching, ramp
+       capacitors re-centred on the re-extracted core. The sigma at tt is 1.73% on the extracted core.
+     - ``trim_reach_up_mismatch`` and ``trim_reach_down_mismatch``, 10 seeds each; failure notes,
+       Spread over mismatch
+   * - 33
+     - With EN low the macro draws 43.2 uA (30.2 uA with TRIM_IN0 high).
+     - serious
+     - Series switch on the converter's copy, parking replicas at a twelfth and a twentieth of their
+       current, test holds that conduct only with TEST high.
+     - ``disabled_current``, every pin counted; ``first_edge`` and ``bias_startup``
+   * - 34
+     - The 16 hold loads draw current, slow code 32 and fill two-thirds of the core in normal operation.
+     - serious
+     - Low-vt nmos holds gated by TEST in place of the resistors, chosen by a count of three
+       arrangements (table below); the latch shrank from 150.4 to 50.7 um in height.
+     - ``coverage_typical``, ``supply_current`` at both PHASE levels, ``disabled_current``
+   * - 35
+     - Both trim ends at two corners over 10 seeds is 40 oscillator runs, more than the CPU budget holds.
+     - serious
+     - One row a corner at the end that binds there (code 63 at ss_cold, code 0 at ff_hot), one seed a
+       sample, one run each, 20 runs in all.
+     - CI CPU time printed by ``.ci/run``
+   * - 36
+     - A larger comparator moves the half period and the trim's centre.
+     - serious
+     - Ramp capacitors re-centred for equal reach at ss_cold and ff_hot after the comparator and the
+       latch were final, 21.05 um a side, on one extraction round before CI.
+     - ``core_half_period``, ``trim_coverage``
+   * - 37
+     - Drift widens over mismatch (-2.05% for one seed at ss, -40 C, 1.62 V against -1.17% nominal).
+     - moderate
+     - Recorded outside CI over 10 seeds at the four ends of each corner: -1.56 to +1.66%.
+     - failure notes, Drift over mismatch
+   * - 38
+     - Size comments that the kit's model contradicts: hold loads, fail-safe pull-downs, feeds, the
+       checker's header drop.
+     - moderate
+     - Comments corrected (holds replaced, pull-downs about 470 kohm, feeds about 134 kohm), the header's
+       drop measured at 13.5 to 14.3 mV.
+     - reading; failure notes, Checker header and pull-downs
+   * - 39
+     - A 10 Mohm open into a 1 pF ramp takes about 10 us to settle, so the scan's DC verdict and a
+       tester's read 2 us after test entry can differ (seen only in the safe direction).
+     - moderate
+     - Noted. The procedure states its read times.
+     - the self-test procedure in ``README.md``
 
 Self-test state and its count
 -----------------------------
@@ -305,21 +373,23 @@ phase with the same window.
      - discharge off, pulled to VDD by ``xpull_b``
      - steered, on the test load through ``xtest_swb``
    * - comparator a
-     - low, masked from the latch, sinks the node through 50 kohm if it rises
+     - low, masked from the latch, sinks the node through 40 kohm if it rises
      - high, its complement sn fed to the node
    * - comparator b
      - high, its complement fed to the node
-     - low, masked from the latch, sinks the node through 50 kohm if it rises
-   * - feeds into the node (200 kohm)
+     - low, masked from the latch, sinks the node through 40 kohm if it rises
+   * - feeds into the node (134 kohm)
      - CLK, comparator b's complement
      - clk_n, sn
    * - test node
      - 0.299 V at tt
      - 0.303 V at tt
 
-Each logic node carries about 1 Mohm to the line (PHASE, its complement, or VDD for the two
-discharge gates) that sits at the node's other level in both phases, so a node left on a 10 Mohm
-open is pulled to the wrong level. The loaded ramp's comparator is masked from the latch because
+Each logic node has a hold to the line (PHASE, its complement, or VDD for the two discharge gates)
+that sits at the node's other level in both phases, so a node left on a 10 Mohm open is pulled to
+the wrong level. A hold is a low-vt nmos of 0.42/8 um (0.42/20 um on ``sa_n``, ``sb_n``, ``sn`` and
+``clk_n``) whose gate is TEST, so it conducts in test mode only. It passes a high level to about
+1.06 V at tt. The loaded ramp's comparator is masked from the latch because
 a fault that lifts the loaded ramp past the threshold would otherwise flip the latch, discharge
 the ramp and oscillate. A feed from that comparator's own output was tried first and closed a
 loop through the ramp that held the node at 0.55 V on a fault-free power-up, so it became a sink.

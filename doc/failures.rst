@@ -563,7 +563,8 @@ and the taps to 0.259 and 0.371 of VREF (0.2541 and 0.3640 V at tt), and the 270
 feed, its switch or comparator b's complement now put the node at 0.346 to 0.348 V, inside the
 fault-free spread. A lost 400 kohm feed lifted the node by only 47 mV.
 
-Attempt 6, in the circuit now: feeds of about 200 kohm and a 57-segment load, which keep the node at
+Attempt 6, in the circuit now: feeds of 134 um res_high_po (about 134 kohm by the kit's model, first
+taken as 200 kohm) and a 57-segment load, which keep the node at
 0.299 V in phase a and 0.303 V in phase b at tt, and lift it to about 0.41 V when a feed is lost.
 The 270 fault-free runs spread the node from 0.267 to 0.342 V with no flag, and the scan at tt gives
 417 of 738 (56.5%), 410 (55.6%) with the node at least 25 mV outside the window
@@ -1034,7 +1035,7 @@ beside the run (``faultscan/faults.txt``) shows them as ``failed`` in the phase 
 
 Both causes are mended in the circuit and bench now in the project. The scan's sessions each carry
 only their own fault elements, so each solves a matrix about half as large, and the report lists
-a failed solution of either phase by name. With the 57-segment load and 200 kohm feeds of attempt 6
+a failed solution of either phase by name. With the 57-segment load and 134 kohm feeds of attempt 6
 the same commands (``python3 benches/faultscan.py --process sf`` and ``--process fs``, 27 C,
 1.8 V, typical passives) give 56.8% (419 of 738) at sf and 57.0% (421 of 738) at fs, 55.7% and
 56.0% with the node 25 mV outside the window. One solution failed at each, in the converter, and
@@ -1240,3 +1241,942 @@ hot at 1.62 V, where the 1.5 ns that the latch's wiring and the comparators' inn
 loop delay slows further. On the extraction the worst drift over the three corners is -1.04%
 (ss_cold, 85 C, 1.62 V), against -1.14% on the schematic in the last run before the core was
 drawn, so the threshold ladder was left as it is.
+
+Spread over mismatch
+--------------------
+
+Before the comparator and the converter were resized, the untrimmed frequency at code 32 (tt, 27 C,
+1.8 V, schematic) spread over mismatch seeds 1 to 10 with a standard deviation of 5.49% of ln f
+about its nominal 8.4146 MHz. The shares of the blocks come from a scratch script that runs the
+oscillator deck of ``benches/osc.py`` over the same seeds with the kit's mismatch switched off by a
+``.param mismatch_factor=0`` line in the definition of every leaf block but the one under test. A
+parameter set in a parent reaches its children, so the core's two capacitors and the converter's
+resistors are switched through wrapper subcircuits instead. Each figure is the standard deviation of
+ln f over the ten seeds with mismatch in that part alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (commit 10a27cf)
+     - Now
+   * - every block
+     - 5.49%
+     - 1.78%
+   * - comparators
+     - 3.31%
+     - 0.76%
+   * - converter transistors
+     - 2.68%
+     - 0.91%
+   * - converter resistors (string, threshold ladder, bias and replica loads)
+     - 0.75%
+     - 1.10%
+   * - DAC
+     - 0.33%
+     - 0.31%
+   * - latch
+     - 0.02%
+     - not run again
+   * - ramp capacitors
+     - 0.01%
+     - not run again
+
+Before, the shares added in quadrature to 4.35% against the 5.49% of the whole, and now to 1.65%
+against 1.78%, with ten seeds each. The comparators and the converter were resized (Comparator
+mismatch, Converter mismatch). The resistors' share rose because the only resistor change in the
+converter returned the threshold ladder's lower leg to 32 minimum segments, whose heads match worse
+than the 40.2 um body that they replace (Charging current against temperature, after the copy was
+matched). That is the likely cause, not split further. The resistors now set the largest share.
+
+On the re-drawn and extracted core, code 32 at tt runs at 7.8595 MHz without mismatch and from
+7.5665 to 8.0199 MHz over seeds 1 to 10, a standard deviation of 1.73% of ln f. The ten seeds
+average 0.96% below the nominal run, and the schematic's ten 0.15% below it. The runs used the
+cells of a ``signoff sim`` run (its ``cells.spice``, which holds the extracted core) with the
+project's model header (``python3 -m thevix.kit --corner tt --seed S``) and the oscillator runs of
+``thevix/oscillator.py``, from a scratch script.
+
+Re-drawn core
+-------------
+
+The comparator grew from 17.7 x 7.85 um to 19.8 x 13.35 um and the latch shrank from 94.0 x 150.4 um
+to 94.0 x 50.745 um. ``layout/thevix_core.tcl`` now places every track above the latch from the
+latch's height and the capacitors' side. The comparators stand 2 um apart about the core's middle,
+with their tops 1.48 um above the capacitors as before. The core is 112.5 x 82.6 um, 9292.5 um²
+where it was 20585 um² (``signoff run signoff/core.toml``, ``thevix_core.area_um2``). Two faults of
+the first build, both found by ``signoff run signoff/core.toml --only drc,lvs``, were fixed in the
+scripts:
+
+- The comparator's VSS port sat at x = 3.4 to 4.0 um of the cell, so its riser down to the plate
+  strap ran on the latch's CMPA riser, and LVS found CMPA and CMPB on VSS. Both supply ports of the
+  comparator are now on its rail pads at the left end (x = 0.6 to 1.2 um).
+- Comparator A's VDD riser, at the cell's right end at first, stood 0.19 um from the VTH port's
+  met4 (2 KLayout and 15 Magic met4.2 errors).
+
+With 21.77 um capacitors the trim bench on the re-drawn core gave a reach past 8 MHz of 1.96% at
+ss_cold (code 63 at 8.157 MHz) and 13.01% at ff_hot (code 0 at 6.959 MHz), since the resized
+comparator and converter narrowed the spread between the two extremes
+(``signoff sim signoff/thevix.toml trim --corner X``). Both ends reach equally far when both
+frequencies rise by the square root of 64 MHz² over their product, 6.2%. Scaled for that with the
+loop delay held fixed, the capacitors are now 21.05 um a side (about 0.90 pF), and the same command
+gives 8.09% at ss_cold (code 63 at 8.647 MHz, trimmed code 53 at 7.997 MHz) and 7.78% at ff_hot
+(code 0 at 7.378 MHz, trimmed code 10 at 7.988 MHz).
+
+``benches/core.sp`` feeds the core the DAC's code-32 current and VTH at tt. With the matched copy
+these are 7.75 uA and 0.4665 V (a scratch copy of the trim bench's DAC sweep at tt that also writes
+VTH), where they were 7.95 uA and 0.4668 V, and the bench now uses them. It gives a half period of
+63.69 ns and a loop delay of 4.91 ns at tt (``signoff sim signoff/core.toml core --corner tt``),
+against 63.60 and 4.04 ns on the last core. The larger comparator accounts for the longer delay.
+
+Reach over mismatch
+-------------------
+
+The rows ``trim_reach_up_mismatch`` (code 63 at ss_cold) and ``trim_reach_down_mismatch`` (code 0 at
+ff_hot) each run one oscillator at one code for each of ten mismatch seeds, at 27 C and 1.8 V on the
+extracted core (``benches/reach.py``). At the last core's 21.77 um capacitors, before the comparator
+and converter were resized, seed 1 put code 63 at ss_cold only 0.63% past 8 MHz
+(``signoff sim signoff/thevix.toml reach_up reach_down --samples 2``). Now the code-63 reach at
+ss_cold runs from 3.41% (seed 7) to 9.78%, and the code-0 reach at ff_hot from 6.33% (seed 5) to
+11.51% (``signoff sim signoff/thevix.toml reach_up reach_down``), against the rows' 1%.
+
+Drift over mismatch
+-------------------
+
+Drift after a trim at 27 C and 1.8 V, on the re-drawn and extracted core, nominal and over mismatch
+seeds 1 to 10 at each corner's process and passives. For each corner and seed one search at 27 C and
+1.8 V picked the code (the search of ``thevix/oscillator.py``, as the drift bench does), and that
+code then ran at the four ends of temperature and supply (scratch script, the cells of a
+``signoff sim`` run, the project's model header with the seed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed code, nominal and seeds
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 34; 32 to 39
+     - +0.30%; -0.00 to +0.55%
+     - +1.31%; +1.03 to +1.57%
+     - -1.06%; -1.43 to -0.90%
+     - -0.68%; -0.93 to -0.57%
+   * - ss_cold
+     - 53; 51 to 58
+     - -0.06%; -0.40 to +0.20%
+     - +1.11%; +0.73 to +1.33%
+     - -1.26%; -1.56 to -1.07%
+     - -0.54%; -0.76 to -0.35%
+   * - ff_hot
+     - 10; 8 to 15
+     - +0.47%; +0.27 to +0.77%
+     - +1.35%; +1.15 to +1.66%
+     - -0.79%; -1.33 to -0.58%
+     - -0.84%; -1.15 to -0.75%
+
+Every point stays within the 2% of ``drift_stretch``. The seeds widen the nominal figure by at most
+0.54 points (ff_hot, 85 C, 1.62 V). The last record, on the schematic before the repairs, gave
+-2.05% for one seed at ss, -40 C and 1.62 V against -1.17% nominal. At -40 C the frequency now rises
+by 0.9 to 1.2% from 1.62 to 1.98 V at the three corners, where the same step gave 0.87% at tt on the
+last core.
+
+Comparator mismatch
+-------------------
+
+Over mismatch seeds 1 to 10 at tt, 27 C, 1.8 V and code 32 (schematic), the comparators alone spread
+the untrimmed frequency with a sigma of 3.31% of ln f, more than half of the 5.49% of the whole
+macro. The share was split between the comparator's devices by scratch copies of the cell in which
+every device outside one group stood in a wrapper subcircuit with ``.param mismatch_factor=0``, each
+run by the seed script of Spread over mismatch above with mismatch on in the comparator alone. A copy
+with every device wrapped gave 0.00%, and the nominal frequency of each copy was the cell's own
+8.41462 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - After
+   * - Input pair (xinp, xinn)
+     - 1.34%
+     - 0.68%
+   * - Mirror loads (xdiode, xmirror)
+     - 2.52%
+     - 0.57%
+   * - Gain device (xgain)
+     - 0.52%
+     - 0.09%
+   * - Tail, gain-stage source, output inverter, hold device
+     - 0.06%
+     - 0.03%
+   * - Whole comparator
+     - 3.31%
+     - 0.99%
+
+The cause was the mirror loads. At 0.42/0.25 um (0.105 um2, 17 mV of threshold sigma each) their
+gm was 0.91 of the pair's at the trip point, so their offset reached the input almost whole
+(operating point of the comparator alone at tt, PB from a 4.5 uA pfet diode, both inputs at
+0.4668 V). The first stage's gain was only 5.8, because the pair's l=0.35 gave it a low output
+resistance, and that let the gain device add 0.52%.
+
+The input pair is now six 2 um fingers a side at l=0.5 (6 um2 a device) and the loads and gain
+device are nfet_01v8_lvt 0.84/0.84 um. The loads' gm is 0.54 of the pair's and the first stage's
+gain 12.8. Candidates were compared by that operating point, the core bench's delay at tt and a DC
+sweep at 85 C with one input at 0.25 V, before the shares of the chosen ones were run:
+
+- A pair at l=1 (four fingers a side) was 0.8 ns slower in the core bench than at l=0.5, and put
+  4.4 mV of ripple on VTH against 1.5 mV.
+- A pair at l=0.35 (six fingers a side) held its tail about 0.1 V lower, nearer the mirror's diode.
+- Larger loads set the delay. Loads of 1/1 um alone, with the old pair, added 0.8 ns.
+- Standard-vt loads matched worse than their 3.4 mV·um predicts. With 1/0.5 um and 1.5/0.5 um
+  loads the comparator's share was 1.58% and 1.52% against an estimate of 1.0%. The kit's
+  nfet_01v8 carries its mismatch draw inside ``swx_vth``, which its ``delvto`` multiplies by the
+  device's size terms, (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999) with w and l in um.
+  That is 1.45 at 0.84 um square and 1.51 at 1/0.5 um, so the coefficient is 4.9 and 5.1 mV·um
+  there. nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt add their draw outside the size terms.
+
+Figures before and after, schematic, from the commands named in each row (before: the cell of
+commit 10a27cf; after: commit 093d34e). The osc runs are ``python3 benches/osc.py --process P
+--temp T --vdd V --code 32 --out RUNDIR``, with the passives of the process (high at ss, low at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Comparator share of sigma(ln f), tt, seeds 1 to 10 (seed script, comparator alone)
+     - 3.31%
+     - 0.99%
+   * - Loop delay, ``signoff sim signoff/core.toml core --corner tt --schematic``
+     - 2.52 ns
+     - 3.31 ns
+   * - Loop delay, same at ss_cold and ff_hot
+     - 3.08 and 2.22 ns
+     - 3.80 and 3.12 ns
+   * - Half period, tt, ss_cold, ff_hot (same runs)
+     - 59.45, 66.95, 52.59 ns
+     - 61.25, 68.23, 54.84 ns
+   * - Mean ramp capacitance from 20 to 440 mV, tt, ss_cold, ff_hot (scratch copy of the core
+       bench that also times the ramp)
+     - 970.1, 1088.6, 857.8 fF
+     - 986.5, 1097.5, 880.2 fF
+   * - Same at tt, -40 C and 85 C (``--at temp=``)
+     - 968.6 and 971.2 fF
+     - 978.2 and 992.5 fF
+   * - VTH ripple in the oscillator, tt, code 32, peak to peak after 1.2 us (scratch copy of
+       osc.py's deck saving VTH)
+     - 0.71 mV
+     - 1.78 mV
+   * - Frequency at code 32, ss, -40 C, 1.62 V
+     - 6.9889 MHz
+     - 6.8614 MHz (-1.84%)
+   * - Frequency at code 32, tt, 27 C, 1.8 V
+     - 8.4146 MHz
+     - 8.1668 MHz (-2.99%)
+   * - Frequency at code 32, ff, 85 C, 1.98 V
+     - 10.4541 MHz
+     - 10.0117 MHz (-4.32%)
+   * - Code 32 at tt from its 27 C, 1.8 V value: -40 C and 85 C at 1.8 V
+     - -0.51% and -0.48%
+     - +0.20% and -0.86%
+   * - Same at 27 C: 1.62 V and 1.98 V
+     - -0.13% and +0.29%
+     - -0.12% and +0.35%
+   * - Same at -40 C: 1.62 V and 1.98 V
+     - -0.94% and -0.15%
+     - -0.30% and +0.63%
+   * - Same at 85 C: 1.62 V and 1.98 V
+     - -0.20% and -0.27%
+     - -0.56% and -0.68%
+   * - Code 32 at ss (high passives) from its 27 C, 1.8 V value, at -40 C with 1.62 and 1.98 V and
+       at 85 C with 1.62 and 1.98 V
+     - -1.18%, -0.28%, -0.44%, -0.14%
+     - -0.69%, +0.25%, -0.62%, -0.47%
+   * - Self-test flag, ``python3 -m thevix.plain benches/bist.sp --process P --temps -40 27 85
+       --seeds 30 --flag flag --out RUNDIR``, tt, ss, ff
+     - 0 of 90 each
+     - 0 of 90 each
+   * - Test node over those runs, phase a and phase b, tt
+     - 0.272 to 0.327 V, 0.275 to 0.331 V
+     - 0.272 to 0.327 V, 0.275 to 0.330 V
+   * - Same at ss
+     - 0.265 to 0.320 V, 0.269 to 0.325 V
+     - 0.265 to 0.320 V, 0.269 to 0.325 V
+   * - Same at ff
+     - 0.277 to 0.345 V, 0.280 to 0.346 V
+     - 0.277 to 0.345 V, 0.281 to 0.346 V
+   * - ``python3 benches/faultscan.py --process tt --out RUNDIR``: coverage_pct and
+       margin_coverage_pct
+     - 56.5% and 55.6% (as recorded)
+     - 56.504% and 55.556% (417 of 738)
+
+The larger pair adds gate capacitance to each ramp: 16 fF at tt, 9 fF at ss_cold and 22 fF at
+ff_hot, and 10 fF at -40 C against 21 fF at 85 C at tt. The part that grows when hot is the likely
+cause of the new temperature slope at tt (the loop delay itself rose by 0.42 ns from -40 to 85 C,
+as before, 0.41 ns), since the delay alone did not change its slope. This was not split further.
+At tt the code-32 frequency now falls by about 1.1% from -40 to 85 C instead of staying flat, and
+the threshold ladder, which was proportioned for the old comparator, no longer cancels that.
+At ss with high passives every drift point stays within 0.7%.
+
+The frequency at code 32 fell by 1.84% at ss_cold and by 4.32% at ff_hot, so the spread between
+the two extremes narrowed by 2.5%. That adds reach at both ends once the ramp capacitors are
+re-centred. Until then code 63 at ss_cold reaches about 1.8 points less past 8 MHz on the
+schematic, and about 2.6 points less by the extracted comparator's half period below.
+
+The comparator drawn and extracted alone (Magic, wiring capacitance, in the schematic core of a
+scratch copy of the core bench, ``signoff sim`` with ``--schematic``) gave a loop delay of 3.30,
+3.87 and 3.10 ns before and 4.31, 4.84 and 4.21 ns after, and half periods of 60.35, 67.84 and
+53.58 ns before and 62.68, 69.64 and 56.35 ns after (tt, ss_cold, ff_hot). On the extracted core,
+which stood at 63.60 ns, the ``core_half_period`` row (at most 64.4 ns) would then read about
+65.9 ns, an estimate, so the ramp capacitors must be re-centred before that row and
+``trim_coverage`` can pass.
+
+Comparator layout
+-----------------
+
+The comparator is 19.8 x 13.3 um. The pair's twelve fingers stand in one diffusion as
+ABBAABBAABBA with a dummy at each end, the tail and gain-stage source keep their common-centroid
+row above the pair, and the three 0.84 um loads stand alike under the pair. Errors met on the way,
+each found by ``signoff run --only drc,lvs`` of a scratch configuration of kind analog that lists
+the comparator alone, and fixed in the script:
+
+- Via landings on the gate lines, 0.26 um wide on a 0.23 um riser, left a 0.105 um notch above the
+  gate contacts (26 errors in KLayout, 98 in Magic). The gate lines now sit 0.2 um higher.
+- The gate contact of a 0.84 um nfet is 0.8 um wide and ends 0.05 um from its drain column, so a
+  drain cannot leave upward on met1 (4 errors in KLayout, 20 in Magic). The drains of the mirror
+  and of the gain device are taken up in met2.
+
+The cell no longer fitted the slot that ``layout/thevix_core.tcl`` gave it (17.7 x 7.85 um), and
+``make layout`` stopped at the core ("xcmp_a spans 37.65 169.3 57.45 182.65, outside its slot"). At
+the old 20 um pitch the two cells' n-wells would have stood 0.2 um apart. The core was re-planned
+for it (Re-drawn core, above).
+
+Converter current with EN low
+-----------------------------
+
+With EN, TEST and CHK_EN low, TRIM_IN0 low and code 63, the converter drew 16.85 uA at tt, 11.76 uA
+at ss_cold and 23.65 uA at ff_hot, out of 43.14, 33.76 and 56.21 uA for the analog macro. The
+half-current copy conducted with pg parked, about 10.6 uA at tt into ``xcopy_off``, and the two
+parking replicas drew about 6 uA (2.39 uA in the pg replica and 3.67 uA in the PD replica at tt).
+The figures are from a scratch deck of ``thevix_analog`` (schematic core) with 0 V sources in the
+converter's VDD and VREF feeds, pins driven through 500 ohm, VREF through 1 kohm, a transient to
+6 us with a 2 ns step and currents averaged from 4 to 6 us.
+
+The copy now has a series switch at its drain, ``xcopy_on``, the string switch at half width. A
+first version with both switches 0.35 um long leaked 0.85 uA through the string switch and
+0.57 uA through the copy switch at ff_hot, since each sits with VDD on its source and its gate and
+its drain held at VSS. Both switches are now 1 um long (8/1 um and 4/1 um), which leaks 15 and
+8 nA at ff_hot and drops 87 mV at ss_cold, where the string device keeps 0.21 V above its
+saturation voltage. The charging current moves by -0.18% from 1.62 to 1.98 V at tt, against
+-0.41% before.
+
+Parking replicas of lower current
+---------------------------------
+
+The replicas were scaled to carry about a twelfth and a twentieth of their current. The PD
+replica is three DAC units (``w=1.26 l=8 nf=3``) on 4.2 Mohm, at the 58 nA a unit of the 64-unit
+replica carried, and parks PD within 4 mV of where that one did. The pg replica was at the minimum
+width, so its width over length was cut instead:
+
+- 16 devices of 0.42/2 um in series, one gate, on 4.8 Mohm (same density as before) parked pg
+  27 to 45 mV low at the three corners, since each device of the stack sees a small drain voltage
+  and so loses the drain-induced lowering of its threshold.
+- One 0.42/20 um device at the same density (3.0 Mohm) parked pg 31 to 37 mV low, for the same
+  reason and the longer device's own threshold.
+- One 0.42/20 um device on 3.6 Mohm, at 0.84 of that density, parks pg within 13 mV. It is in
+  the circuit now.
+
+Scratch decks of a diode-connected replica and its res_high_po load alone (one operating point at
+each corner) sized them. The figures below are from the disabled-current deck above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt now
+     - ss_cold before
+     - ss_cold now
+     - ff_hot before
+     - ff_hot now
+   * - Converter current, VDD and VREF
+     - 16.85 uA
+     - 0.375 uA
+     - 11.76 uA
+     - 0.246 uA
+     - 23.65 uA
+     - 0.582 uA
+   * - pg and stage1 parked
+     - 0.7176 V
+     - 0.7171 V
+     - 0.5034 V
+     - 0.4986 V
+     - 0.9160 V
+     - 0.9292 V
+   * - PD parked
+     - 0.7350 V
+     - 0.7323 V
+     - 0.5226 V
+     - 0.5191 V
+     - 0.9578 V
+     - 0.9610 V
+   * - Analog macro, VDD pin
+     - 43.14 uA
+     - 26.67 uA
+     - 33.76 uA
+     - 22.25 uA
+     - 56.21 uA
+     - 33.14 uA
+
+At tt the replicas take 0.200 and 0.175 uA of the 0.375 uA. The rest of the macro's current is the
+latch's test loads (15.9 uA into the PHASE pin at tt). The replicas' loads add 7.8 mm of
+minimum-width res_high_po (13 segments of 600 um) in place of 0.5 mm.
+
+Converter mismatch
+------------------
+
+The converter's transistors gave 2.68% of the frequency sigma at tt (the seed script of Spread over
+mismatch above, mismatch on in the converter's transistors alone, seeds 1 to 10, schematic, 8.4146 MHz
+nominal).
+The split is from the charging current at code 32, tt, over seeds 1 to 40. The scratch deck is
+the trim bench's DAC sweep deck at one code (converter, DAC, kit buffers, steering switch, ramp A
+held at 0.3 V), with ``.param mismatch_factor=0`` in the converter and the DAC and the chosen
+converter devices wrapped in subcircuits that set it back to 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Sigma of the charging current, before
+     - Now
+   * - all converter transistors
+     - 2.62%
+     - 0.96%
+   * - copy and string device (``xcopy``, ``xstring``)
+     - 1.72%
+     - 0.61%
+   * - mirror mains (``xmain_in``, ``xmain_pd``)
+     - 1.86%
+     - 0.62%
+   * - mirror cascodes (``xcasc_in``, ``xcasc_pd``)
+     - 0.02%
+     - 0.03%
+   * - op-amp input pair
+     - 0.29%
+     - 0.29%
+   * - op-amp loads
+     - 0.19%
+     - 0.19%
+   * - PC diode (``xpc``)
+     - 0.000%
+     - 0.000%
+   * - string and copy switches
+     - 0.004%
+     - 0.003%
+   * - the rest (bias, second stage, PB and PC branches, foot)
+     - 0.02%
+     - 0.02%
+
+The op-amp's offset moved the string top by 3.46 mV (sigma), 0.35% of VREF. The mains were in
+moderate inversion (gm/I 13.7 /V at 8/2 um), so their 16 um2 each gave more than the copy pair.
+The mains are now 16/6 um (96 um2, gm/I 12 /V at tt) with the PB and PC mains at the same length,
+and ``xrc`` is 31 um, which keeps the mains' drains at 0.19 to 0.22 V and the PB cascode 65 mV
+above its saturation voltage at ss_cold. The string device is 12/6 um in two fingers and the copy
+one such finger (6/6 um), the same W/L as before. With the matched drains the copy carries 0.500
+of the string current, where it carried 0.513. The seed script now gives 0.91% (nominal 8.2155 MHz).
+
+The gate area on pg went from 12 to 108 um2 and on the mirror's gate line from 46 to 274 um2.
+The first edge after enable at ss_cold came 0.23 us later, because the mirror's gate line charges
+from VSS after enable. Loop figures from ``signoff sim signoff/thevix.toml loop --corner X``
+(schematic, codes 0 and 63 alike), start-up figures from ``signoff sim signoff/thevix.toml startup
+--corner X`` (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before, now
+     - ss_cold before, now
+     - ff_hot before, now
+   * - Phase margin
+     - 99.1, 78.3 deg
+     - 107.4, 86.6 deg
+     - 92.4, 71.9 deg
+   * - Gain margin
+     - 17.5, 21.0 dB
+     - 14.6, 19.1 dB
+     - 19.5, 21.6 dB
+   * - Unity-gain frequency
+     - 1.92, 1.90 MHz
+     - 1.98, 2.03 MHz
+     - 2.00, 1.96 MHz
+   * - First settled edge after enable
+     - 0.491, 0.556 us
+     - 0.513, 0.739 us
+     - 0.536, 0.507 us
+   * - First settled edge after a supply ramp
+     - 0.239, 0.178 us
+     - 0.151, 0.247 us
+     - 0.162, 0.163 us
+   * - Bias settled to 1%, worse of enable and ramp
+     - 0.153, 0.246 us
+     - 0.356, 0.342 us
+     - 0.194, 0.230 us
+   * - First settled edge after TEST falls, worse phase
+     - 0.215, 0.221 us
+     - 0.255, 0.258 us
+     - 0.170, 0.179 us
+
+The planted fault ``tests/faults/nulling_resistor_short.patch`` was regenerated against the new
+file. On a patched copy ``benches/loop.py`` gives -79.2, -88.2 and -69.0 deg at tt, ss_cold and
+ff_hot.
+
+Charging current against temperature, after the copy was matched
+----------------------------------------------------------------
+
+The copy's old current ratio rose with temperature (the short low-Vt devices followed the copy's
+drain voltage, see Charging current against temperature), and the threshold ladder had been
+proportioned with that rise. With the copy matched, the charging current follows the string. Code
+32 at tt, 1.8 V, one operating point of the DAC-sweep deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Charging current before
+     - 7.9888 uA
+     - 7.9497 uA
+     - 7.8608 uA
+   * - Charging current, matched copy
+     - 7.8732 uA
+     - 7.7528 uA
+     - 7.6203 uA
+   * - VTH, old ladder
+     - 0.47403 V
+     - 0.46680 V
+     - 0.46156 V
+   * - Charging current over VTH from 27 C, before
+     - -1.04%
+     -
+     - +0.00%
+   * - The same, matched copy and old ladder
+     - +0.01%
+     -
+     - -0.60%
+   * - VTH, lower leg of 32 minimum segments
+     - 0.47673 V
+     - 0.46649 V
+     - 0.45790 V
+   * - Charging current over VTH from 27 C, now
+     - -0.63%
+     -
+     - +0.14%
+
+The lower leg of the ladder is back to minimum segments (32 of them, no 40.2 um body), whose heads
+carry no temperature coefficient, so VTH moves by about -320 ppm/K and the charging current over
+VTH stays within 0.45% of its earlier course. Drift after a trim at 27 C and 1.8 V, on the
+schematic (the search and oscillator runs of ``benches/drift.py``, one trim and four rows a
+process, scratch script):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Code before and now
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 26, 29
+     - -0.940, -0.539%
+     - -0.187, +0.218%
+     - -0.162, -0.383%
+     - -0.260, -0.074%
+   * - ss, high passives
+     - 47, 49
+     - -1.174, -0.742%
+     - -0.198, +0.293%
+     - -0.552, -0.784%
+     - -0.165, +0.021%
+   * - ff, low passives
+     - 0, 3
+     - -0.742, -0.413%
+     - -0.183, +0.129%
+     - +0.362, +0.175%
+     - -0.277, -0.070%
+
+At ff code 0 ran at 8.102 MHz before, so that trim was at the end of the range on the schematic.
+
+Frequency and trim after the converter change
+---------------------------------------------
+
+The copy's ratio had also moved with the corner (its drain voltage differed from the string's by
+56 mV at ss_cold, 85 mV at tt and 112 mV at ff_hot), so the charging current fell by 2.5% at tt, 0% at
+ss_cold and 4.2% at ff_hot. Code 32, ``python3 benches/osc.py``, schematic: 8.4146 to 8.2155 MHz
+at tt, 6.9889 to 6.9514 MHz at ss_cold, 10.4541 to 10.0702 MHz at ff_hot. On the extracted core
+(``signoff sim signoff/thevix.toml trim --corner X``) the reach past 8 MHz went from 6.48 to 5.27%
+at ss_cold (code 63 at 8.421 MHz) and from 5.57 to 9.34% at ff_hot (code 0 at 7.253 MHz), so the
+ramp capacitors can be re-centred for a narrower spread.
+
+DAC steps with mismatch follow the draw order
+---------------------------------------------
+
+The same trim runs gave largest steps with mismatch of 1.046% at ss_cold, 1.057% at ff_hot and
+1.055% at tt, against 0.975, 0.980 and 0.980% before. The DAC is unchanged. One unconnected
+nfet_01v8 added to the old converter moved the DAC sweep's largest step for seed 2 from 0.990 to
+1.102% and for seed 3 from 0.970 to 1.129% (scratch copy of the trim bench's sweep, tt), because
+every device ahead of the DAC in the netlist takes its own draws from the seeded sequence. The
+ten seeds therefore sample other DAC draws whenever a block ahead of it gains a device, and the
+worst of ten moves with them.
+
+Switched test holds
+-------------------
+
+The 16 res_high_po hold loads of the latch (w = 0.35 um, l = 672 um, 0.67 Mohm at tt by the kit's
+model) stayed connected outside test mode. At tt and code 63 the supply current was 124.4 uA with
+PHASE low and 112.6 uA with PHASE high, and with EN low the macro drew 43.2 and 22.2 uA (schematic,
+scratch copies of ``benches/supply.sp`` with the phase source at either level and of the same deck
+with EN held low, run by ``python3 -m thevix.plain DECK --process tt``). Each hold must conduct in
+test mode only, and every device that does so adds six faults to the core list, so each arrangement
+was counted by the fault scan before one was drawn. The counts used a scratch copy of
+``benches/faultscan.py`` that skips the converter and DAC faults, at tt, 27 C and 1.8 V on the
+schematic (``python3 benches/faultscan.py --process tt``). The first row repeats the committed
+circuit with the same copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Holds
+     - Faults
+     - Detected
+     - Coverage
+     - 25 mV past the window
+   * - res_high_po 0.35/672 um, always connected (before)
+     - 738
+     - 416
+     - 56.37%
+     - 55.42%
+   * - the same resistors behind a minimum nmos switch on the node side, gate TEST
+     - 834
+     - 423
+     - 50.72%
+     - 49.64%
+   * - nfet_01v8 0.42/8 um in place of each resistor, gate TEST
+     - 802
+     - 439
+     - 54.74%
+     - 53.99%
+   * - nfet_01v8 0.42/4 um, gate TEST
+     - 802
+     - 439
+     - 54.74%
+     - 53.37%
+   * - nfet_01v8_lvt 0.42/8 um, gate TEST
+     - 802
+     - 443
+     - 55.24%
+     - 53.99%
+   * - nfet_01v8_lvt 0.42/4 um, gate TEST
+     - 802
+     - 441
+     - 54.99%
+     - 53.99%
+   * - nfet_01v8_lvt 0.42/20 um, gate TEST
+     - 802
+     - 437
+     - 54.49%
+     - 53.74%
+   * - nfet_01v8_lvt, 0.42/20 um on ``sa_n``, ``sb_n``, ``sn`` and ``clk_n`` and 0.42/8 um on the
+       rest (built)
+     - 802
+     - 443
+     - 55.24%
+     - 53.74%
+
+The switched resistors miss the 52% that the choice required. A switch that is on in both phases
+shows little of its own: of its 6 faults the gate-drain short (TEST on the node) was found for all 16
+and the gate-source short for 2. A resistor short behind the switch now leaves the node on the
+switch's drive, so 6 of the 16 resistor shorts found before were lost, and the switch passes a high
+level only to VDD minus its threshold, which lost the six opens named below on ``sa_n``, ``sb_n`` and
+``testa``.
+
+A TEST-gated nmos in place of each resistor shows its drain-source short, its short from TEST to the
+node and, for the 14 holds on PHASE or its complement, its short from TEST to that line (46 of 96
+faults). It passes a high level only to VDD minus its threshold. With the standard 0.42/8 um device
+(0.95 V at tt and 0.76 V at ss_cold, 10 Mohm load, a scratch deck of the device alone) ten drain and
+source opens that the resistors showed were lost, those of the nmos pull-downs of ``disa``,
+``disb``, ``sa_n``, ``sb_n`` and ``testa``. The low-vt device passes about 1.06 V at tt (0.86 V at
+ss_cold) and shows the four opens on the discharge gates again. The six on ``sa_n``, ``sb_n`` and
+``testa`` stay lost at that level. A 4 um device gains nothing, and a 20 um one (about 1.0 V at tt)
+loses the discharge gates' opens again.
+
+A pfet pull-up gated by ``testa_n`` or ``testb_n`` beside the three nodes whose opens stay lost
+would win back those six faults less its own undetectable ones (estimate from the scan above, about
++0.25 points, not counted). It would need an n-well in the bank and was not pursued.
+
+Test node at ff_hot with 8 um holds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every hold a low-vt 0.42/8 um device, the ``bist`` bench flagged 1 of 90 fault-free runs at
+ff_hot (85 C, seed 8, phase b) on a scratch extraction of the core with the new latch
+(``signoff sim signoff/thevix.toml bist --corner ff_hot``). On the schematic the same corner gave
+no flag but put phase b's node at up to 0.358 V against an upper tap near 0.363 V
+(``signoff sim signoff/thevix.toml bist --corner ff_hot --schematic``). Single runs of
+``benches/bist.sp`` at ff, 85 C, 1.98 V and low passives (schematic, no mismatch) show the rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Holds
+     - Node, phase a
+     - Node, phase b
+   * - res_high_po 0.35/672 um (before)
+     - 0.3265 V
+     - 0.3309 V
+   * - nfet_01v8 0.42/8 um
+     - 0.3321 V
+     - 0.3405 V
+   * - nfet_01v8_lvt 0.42/8 um
+     - 0.3348 V
+     - 0.3446 V
+   * - nfet_01v8_lvt 0.42/20 um
+     - 0.3282 V
+     - 0.3325 V
+   * - 20 um on ``sa_n``, ``sb_n``, ``sn``, ``clk_n``, 8 um on the rest (built)
+     - 0.3288 V
+     - 0.3330 V
+
+Putting back one 8 um hold at a time among 20 um ones found the cause. The holds on ``sb_n`` and
+``sa_n`` raise the node by 6.4 mV in phase a and b, those on ``sn`` and ``clk_n`` by 4.2 and 3.7 mV
+in phase b, and each of the others by under 1 mV. The hold pulls the idle steering gate down (``sb_n``
+at 1.943 V against 1.969 V with the resistors in phase a), and that switch then passes 0.79 uA from
+the idle ramp, which sits at VDD, into the charging current, against 0.58 uA with the resistors.
+On ``sn`` and ``clk_n`` the hold lifts the low level of an output that feeds the node. Those four
+holds are now 20 um long (about 3.8 uA at tt, near the resistors' current), and the count stays at
+443 of 802.
+
+Long nfet_01v8 at ss
+~~~~~~~~~~~~~~~~~~~~
+
+A scratch ``.dc`` sweep of the drain of a lone nfet_01v8 of w = 0.42 um, l = 20 um, gate at VDD,
+stops at ss (-40 and 85 C) with an invalid model, as the converter's parking replica did. The same
+device at l = 8 um, which lies in the same 8 to 20.2 um bin, and nfet_01v8_lvt at l = 4, 8 and
+20 um sweep at tt, ss and ff at both temperature ends with a positive output conductance
+throughout. The holds use nfet_01v8_lvt at l = 8 and 20 um.
+
+Latch bank
+~~~~~~~~~~
+
+The bank under the latch's rows is now placed and routed by ``layout/thevix_latch.tcl`` itself:
+the 16 holds dealt to three rows, the four feeds and two sinks turned to lie along the bank, and the
+test load in two rows. Every wire that rises from the bank stands on a multiple of 0.7 um and every
+drop from the logic rows on an odd multiple of 0.35 um, and the tracks are assigned left edge first.
+The first build gave 36 Magic and 6 KLayout met2 spacing errors where a hold's wire and the drop of
+the same net stood 0.35 um apart with their vias on one track. Those vias are now joined in met2,
+and ``signoff run`` of a scratch configuration listing only ``thevix_latch`` (kind analog) gives
+zero DRC errors in both tools and an LVS match.
+
+The sign-off LVS compares resistor lengths after series merging: a feed described as l = 120 um
+against a drawn 134 um failed. Each feed is therefore drawn as four strips of 33.5 um, as long as
+the schematic's device in total. The six further heads of the drawn feeds add about 2% (137.2
+against 134.3 kohm at tt, from the kit's model), which the extraction carries and the schematic
+does not.
+
+Start-up bench on the schematic latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/thevix.toml startup --corner tt --schematic -j 2`` stopped with "periods
+still move at the end of the record" once the holds were switched, and on the final latch it gave
+2.572 us after TEST falls and 1.340 us after a supply ramp, so ``restart_after_test`` read as missed.
+The CLK records held runt pulses, and periods near 30 and 147 ns among the 118 ns ones. The bench runs
+its transients with trtol=7 and a 1 ns step ceiling (``deck.COARSE_OPTIONS``). The kit's
+res_high_po model puts half of its poly-to-substrate capacitance on each end, so every 672 um hold
+had loaded its logic node, and the schematic latch's nodes are now lighter. The enable case with no
+holds at all shows the runts as well, the latch with the resistors does not, and the same deck with
+trtol=1 and a 0.1 ns ceiling runs at 118.29 ns from the fifth period on without a runt (scratch
+decks at tt). The runts come from the step control, not from the circuit. A scratch copy of
+``benches/startup.py`` with ``deck.TRAN_OPTIONS`` (trtol=1) in place of the coarse options gives, at
+tt on the schematic (``python3 startup.py --process tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Resistor holds
+     - Switched holds
+   * - First good edge after enable
+     - 0.568 us
+     - 0.563 us
+   * - First good edge after a supply ramp
+     - 0.203 us
+     - 0.167 us
+   * - Bias settled after enable
+     - 0.150 us
+     - 0.150 us
+   * - First good edge after TEST falls (``test_exit_edge_us``), worse phase
+     - 0.199 us
+     - 0.198 us
+
+The extracted core carries its wiring on these nodes. The bench as committed, run on a scratch
+extraction of the core with the new latch, gives 0.489 us after enable and 0.215 us after TEST falls at
+tt (``signoff sim signoff/thevix.toml startup --corner tt``).
+
+Figures of the switched holds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is commit 10a27cf, after is the latch of commit 99c5487 (the layout of 48aea82 is the same
+GDS). Schematic unless a row says extracted. The extracted rows come from a scratch copy of the core's
+script with every height moved down by the 99.655 um that the latch lost, with the old comparator,
+converter and 21.77 um capacitors. The core as committed is under Re-drawn core above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Command, corner
+     - Before
+     - After
+   * - Supply current at code 63, PHASE low and high
+     - scratch copies of ``benches/supply.sp`` by ``python3 -m thevix.plain``, tt
+     - 124.4 and 112.6 uA
+     - 99.8 and 99.8 uA
+   * - Supply current at code 63, extracted
+     - ``signoff sim signoff/thevix.toml supply --corner tt``
+     - 127.7 uA (CI run of 096935f)
+     - 104.1 uA
+   * - Current with EN low, PHASE low and high
+     - scratch deck, EN held low, 2 to 3 us average, tt
+     - 43.2 and 22.2 uA
+     - 16.9 and 16.9 uA
+   * - Code 32
+     - ``python3 benches/osc.py --process tt --code 32``
+     - 8.4146 MHz
+     - 8.4556 MHz
+   * - Coverage of the core list (25 mV past the window)
+     - ``signoff sim signoff/thevix.toml faultscan --corner X --schematic -j 2``
+     - 56.37% at tt (416 of 738)
+     - 55.24% (53.74%) at tt, 53.37% (52.62%) at ss_cold, 55.99% (55.74%) at ff_hot, of 802
+   * - Converter and DAC coverage, phase a
+     - the same, tt
+     - 43.1% and 26.2% (README)
+     - 43.1% and 26.2%
+   * - Fault-free flags, 30 seeds at -40, 27 and 85 C, node range over both phases
+     - ``python3 -m thevix.plain benches/bist.sp --process P --temps -40 27 85 --seeds 30 --flag flag``
+     - 0 of 90 each; 0.272 to 0.331 V (tt), 0.265 to 0.325 V (ss), 0.277 to 0.346 V (ff)
+     - 0 of 90 each; 0.273 to 0.331 V (tt), 0.266 to 0.325 V (ss), 0.278 to 0.347 V (ff)
+   * - Fault-free flags, extracted
+     - ``signoff sim signoff/thevix.toml bist --corner X``
+     - 0 (CI run of 096935f)
+     - 0 of 90 at tt, ss_cold and ff_hot; node up to 0.349 V at ff_hot
+   * - Ramp half period, extracted
+     - ``signoff sim signoff/core.toml core --corner tt``
+     - 63.603 ns
+     - 63.573 ns
+   * - Latch and core outlines
+     - ``make layout``
+     - 94.0 x 150.4 um, core 112.5 x 182.95 um
+     - 94.0 x 50.745 um, core 112.5 x 83.295 um (scratch script)
+
+Supply and disabled current, every pin counted
+----------------------------------------------
+
+``benches/supply.sp`` read the current of the VDD source alone, while the pins were driven by ideal
+sources through 500 ohm, so current into PHASE through the test holds went uncounted. It now drives
+EN, TEST, PHASE, CHK_EN and the six code pins through kit buffers (sky130_fd_sc_hd__buf_1) on the
+measured supply, adds the current of the VREF source, and runs one 20 us transient: disabled from
+power-up with PHASE low and then high, running at code 63 with PHASE high and then low, and disabled
+again. ``disabled_current`` (at most 1 uA) holds the three disabled readings and ``supply_current``
+the two running ones. ``tests/test_supply_deck.py`` runs the deck's measurements on known currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - Before the repairs (commit 4965837)
+     - Now
+   * - Running at code 63, PHASE low and high
+     - 137.5 and 137.4 uA
+     - 110.9 and 110.9 uA
+   * - Of which VREF
+     - 9.93 uA
+     - 9.94 uA
+   * - Disabled from power-up, PHASE low and high
+     - 42.8 and 29.9 uA
+     - 0.379 and 0.380 uA
+   * - Disabled after running, PHASE low
+     - 42.8 uA
+     - 0.396 uA
+
+Both from ``signoff sim signoff/thevix.toml supply --corner tt`` on the extracted core. The VREF
+current was never part of the supply figure before, so the first cut's 99.5 uA compares with the
+110.9 uA less 9.9 uA. The converter carries 0.375 uA of the disabled current (Converter current
+with EN low), and the rest is leakage.
+
+Self-test at the crossings
+--------------------------
+
+The self-test bench ran again at the crossings of the last record, 30 mismatch seeds each, on the
+re-drawn and extracted core (``benches/bist.sp`` with the cells of a ``signoff sim`` run and the
+project's model header, scratch script). The bench now prints the checker's taps and the node's
+distance from the nearer tap in either phase (``tap_clearance_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.62 V, res and cap low
+     - ff, 85 C, 1.62 V, res and cap high
+   * - Flag raised
+     - 0 of 30
+     - 0 of 30
+   * - Node, phase a and phase b
+     - 0.2810 to 0.2984 V, 0.2858 to 0.3043 V
+     - 0.3180 to 0.3335 V, 0.3176 to 0.3379 V
+   * - VL and VH over the seeds
+     - 0.2519 to 0.2549 V, 0.3613 to 0.3660 V
+     - 0.2530 to 0.2560 V, 0.3630 to 0.3675 V
+   * - Nearest approach to VL, to VH
+     - 29.2 mV, 59.9 mV
+     - 63.6 mV, 27.1 mV
+
+The last record estimated about 10 mV at both crossings from taps that the bench did not print. Before
+the repairs the nearest approach at tt was 22.6 mV (-40 C), and on the re-drawn core it is 26.7 mV at
+ff_hot (-40 C) (``signoff sim signoff/thevix.toml bist --corner X``, ``tap_clearance_mv``).
+
+The trim's reach at these crossings (Crossings, Trim reach at the passive crossings) was run again on
+the extracted core at 27 C and 1.8 V: code 0 runs at 8.389 MHz with slow transistors and low
+passives, 4.86% above 8 MHz, and code 63 at 7.612 MHz with fast transistors and high passives, 4.85%
+below. No code reaches 8 MHz at either crossing, as before (8.315 and 7.666 MHz on the schematic).
+
+Checker header and pull-downs
+-----------------------------
+
+The checker's size comments gave the header's drop as under 5 mV and the fail-safe pull-downs as
+700 kohm. In the self-test state of ``benches/bist.sp`` (both phases, schematic, before the
+converter was resized) the header drops
+13.5 mV at tt, 14.3 mV at ss_cold and 13.8 mV at ff_hot, and a pull-down (res_high_po 0.35 x 470 um)
+carries 1 V as 469, 501 and 427 kohm (scratch copy of the deck). The comments now say so.
+
+Bench changes
+-------------
+
+- ``benches/bist.sp`` read phase b at 4 us, the run's last point. A measure at the run's own end
+  failed in a test deck whose last step fell short of it ("out of interval"), and then the flag was
+  never computed. The run now ends at 4.02 us with the reads where they were.
+  ``tests/test_bist_deck.py`` runs the deck's measurements on known waveforms.
+- The oscillator runs of the trim, drift and reach benches read periods from 1.2 to 2.2 us, where
+  they read to 2.7 us, and a code too slow for six periods there (code 0 near 5.4 MHz at ss_cold) is
+  run again, long enough for eight. The last record found windows from 1.2 to 2.2 us within 0.0045%
+  of longer ones. Code 0 at ss with high passives gave 5.461617 MHz after the second run, the same
+  as one run to 2.7 us. At tt, code 32, ngspice took 6.9 s to 1.2 us and 15.1 s to 2.7 us on the
+  schematic, so a run to 2.2 us takes about 18% less than one to 2.7 us at that rate.
+- ``make signoff-tt`` runs every bench of ``signoff/thevix.toml`` at tt in one ``signoff sim``
+  call on the machine's cores. It ran them one call each under ``set -e``, so the first bench with
+  a missed row stopped the rest.

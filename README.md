@@ -80,9 +80,10 @@ Magic, an LVS match for the comparator, the latch and the core, and this row:
 That run fed VTH through 21 kohm. The bench now uses the ladder's 25 kohm, which gives 63.603 ns
 (doc/failures.rst, Drawn core).
 
-The layout of the core (112.5 x 183.0 um) is in `doc/thevix_core_layout.png`. The two ramp
-capacitors stand side by side at the top with the comparators between them, and the latch with its
-switches and the test-load and hold resistors fills the lower part.
+The layout of the core (112.5 x 82.6 um, 9292.5 um²) is in `doc/thevix_core_layout.png`. The two
+ramp capacitors stand side by side at the top with the comparators between them. The latch fills
+the lower part, with its switches and logic in the upper rows and the test holds, feeds, sinks and
+test load in the bank below them.
 
 ## Self-test
 
@@ -115,7 +116,9 @@ The kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog, Magic and `signoff` must
 is the project's sign-off tool. Its last line gives the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Run the main job, every bench at the typical corner:
+Run the main job, every bench of `signoff/thevix.toml` at the typical corner in one `signoff sim`
+call on all cores (`JOBS=N` sets fewer), so that a missed row in one bench does not stop the others.
+Its exit status is signoff's:
 
     make signoff-tt
 
@@ -145,7 +148,8 @@ A wrong corner, a temperature outside -40 to 85 C, a code outside 0 to 63 or a s
 stops with a message and a non-zero exit, and writes nothing.
 
 The `osc`, `trim`, `drift`, `faultscan` and `bist` targets simulate the schematic, whose core has
-no wiring, so their frequencies run about 7% above the extracted core's at tt. The sign-off
+no wiring, so their frequencies run about 8.5% above the extracted core's at tt (code 32 at 8.532
+against 7.860 MHz). The sign-off
 benches simulate the core as extracted from `build/layout` in the same run.
 
 ## Files
