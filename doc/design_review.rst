@@ -397,7 +397,10 @@ loop through the ramp that held the node at 0.55 V on a fault-free power-up, so 
 The count is the scan of every core fault in phase a, then of the faults that phase a missed in
 phase b, with the watched node read against the checker's taps (0.2541 and 0.3640 V at tt). The
 per-fault table, with the node and FLAG in each phase, is written by the bench to
-``build/signoff/.../faultscan/faults.txt``. By block, at tt, 27 C and 1.8 V:
+``build/signoff/.../faultscan/faults.txt``. By block, at tt, 27 C and 1.8 V, on the schematic
+(``signoff sim signoff/thevix.toml faultscan --corner tt``, the circuit of commit a16380a). The
+latch and reset row holds the set and reset gates, and the drive row the qbn, sa_n and sb_n gates,
+the discharge nor gates and the discharge switches:
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +412,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - Detected
      - 25 mV past the window
      - Gate and capacitor opens
+
    * - comparator a
      - 60
      - 22
@@ -416,6 +420,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 32
      - 29
      - 10
+
    * - comparator b
      - 60
      - 17
@@ -423,6 +428,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 32
      - 29
      - 10
+
    * - ramp capacitors
      - 4
      - 2
@@ -430,6 +436,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 2
      - 2
      - 2
+
    * - steering switches
      - 12
      - 6
@@ -437,27 +444,31 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 10
      - 10
      - 2
+
    * - test decode
      - 84
      - 34
-     - 24
-     - 58
-     - 58
+     - 22
+     - 56
+     - 56
      - 14
+
    * - latch and reset
-     - 168
-     - 39
-     - 42
-     - 81
-     - 81
-     - 28
+     - 144
+     - 27
+     - 38
+     - 65
+     - 65
+     - 24
+
    * - switch and discharge drive
-     - 84
-     - 29
-     - 20
-     - 49
-     - 49
-     - 14
+     - 108
+     - 40
+     - 23
+     - 63
+     - 59
+     - 18
+
    * - clock buffer
      - 24
      - 12
@@ -465,6 +476,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 17
      - 17
      - 4
+
    * - test switches and pulls
      - 24
      - 11
@@ -472,6 +484,7 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 16
      - 16
      - 4
+
    * - feeds, sinks and comparator b's complement
      - 72
      - 29
@@ -479,13 +492,15 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 47
      - 47
      - 10
-   * - logic test loads
-     - 32
-     - 14
-     - 2
+
+   * - test holds
+     - 96
+     - 30
      - 16
-     - 15
-     - 0
+     - 46
+     - 46
+     - 16
+
    * - test load segments
      - 114
      - 57
@@ -493,19 +508,71 @@ per-fault table, with the node and FLAG in each phase, is written by the bench t
      - 57
      - 57
      - 0
-   * - total
-     - 738
-     - 272
-     - 145
-     - 417 (56.5%)
-     - 410 (55.6%)
-     - 98
 
-The same scan gives 56.5% at ss_cold and 57.2% at ff_hot, and 56.8% at sf and 57.0% at fs. The
-ceiling is set by the 98 gate and capacitor opens, the 57 segment shorts and the opens of the 16
-logic test loads, which no DC level
-can show, and by the devices whose gates no phase changes: each comparator's tail and gain-stage
-source (PB), its threshold input (VTH) and its disable pull-up (EN), the latch's EN devices
-(``xrst_pa``, ``xrst_na``, ``xqbn_pb``, ``xqbn_nb``) and the decode's TEST devices (``xtan_pa``,
-``xtan_na``, ``xtbn_pa``, ``xtbn_na``). A device that is always on can show only its opens and
-gate shorts, and one that is always off only its drain-source and gate shorts.
+   * - total
+     - 802
+     - 287
+     - 156
+     - 443 (55.2%)
+     - 433 (54.0%)
+     - 114
+
+The 16 test holds were resistors of 672 um until the switched holds were counted (Test holds that
+conduct in test mode only, below). Those 32 faults gave 16 detections, and the 96 faults of the nmos
+holds give 46. The ceiling is set by the 114 gate and capacitor opens, the 57 segment shorts and the
+opens of the holds, which no DC level can show, and by the devices whose gates no phase changes:
+each comparator's tail and gain-stage source (PB), its threshold input (VTH) and its disable pull-up
+(EN), the latch's EN devices (``xrst_pa``, ``xrst_na``, ``xqbn_pb``, ``xqbn_nb``), the decode's
+TEST devices (``xtan_pa``, ``xtan_na``, ``xtbn_pa``, ``xtbn_na``) and the holds, whose gate is TEST.
+A device that is always on can show only its opens and gate shorts, and one that is always off only
+its drain-source and gate shorts.
+
+Test holds that conduct in test mode only
+------------------------------------------
+
+The 16 hold resistors drew current and slowed the clock in normal operation (finding 34). Each
+arrangement that conducts in test mode only was counted by the fault scan on the schematic at tt
+before one was drawn, with the rest of the core as it then stood, and the choice required 52% of the
+arrangement's own list. Skipping the converter's and DAC's faults, the scan gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Holds
+     - Faults
+     - Detected
+     - Coverage
+     - 25 mV past the window
+   * - res_high_po 0.35/672 um, always connected (before)
+     - 738
+     - 416
+     - 56.37%
+     - 55.42%
+   * - the same resistors behind a minimum nmos switch on the node side, gate TEST
+     - 834
+     - 423
+     - 50.72%
+     - 49.64%
+   * - nfet_01v8 0.42/8 um in place of each resistor, gate TEST
+     - 802
+     - 439
+     - 54.74%
+     - 53.99%
+   * - nfet_01v8_lvt 0.42/8 um, gate TEST
+     - 802
+     - 443
+     - 55.24%
+     - 53.99%
+   * - nfet_01v8_lvt, 0.42/20 um on ``sa_n``, ``sb_n``, ``sn`` and ``clk_n`` and 0.42/8 um on the
+       rest (built)
+     - 802
+     - 443
+     - 55.24%
+     - 53.74%
+
+The switched resistors miss 52%: a switch that is on in both phases shows only its gate-drain short
+and, on two holds, its gate-source short, and it passes a high level only to VDD less its
+threshold. The low-vt nmos passes about 1.06 V at tt, which the discharge gates need to show their
+pull-down opens. The four 20 um holds keep the fault-free test node at ff_hot where the resistors
+left it (failure notes, Switched test holds). With the comparator and converter as they then
+stood, the built holds gave 53.4% at ss_cold and 56.0% at ff_hot on the schematic.
