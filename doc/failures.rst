@@ -2186,8 +2186,9 @@ Converter coverage after the repairs
 
 The fault scan at tt reads the converter's and the DAC's faults in phase a as extra figures, which
 no row binds. The converter's coverage fell from 43.1% to 35.7% (164 of 460), and the DAC's rose from
-26.2% to 27.6% (``signoff sim signoff/thevix.toml faultscan --corner tt``). The converter's list grew by
-the threshold ladder's 28 further minimum segments and the replicas' longer loads, 90 resistor faults
-in all, none of which moves the test node, while its detections stayed at about 164. The core's
+26.2% to 27.6% (``signoff sim signoff/thevix.toml faultscan --corner tt``). The converter's list grew
+by 78 faults, from the threshold ladder's 28 further minimum segments, the replicas' longer loads and
+the copy's switch, while its detections stayed at about 164. The ladder's lower leg and the
+replicas' loads carry 90 resistor faults, and none of them moves the test node. The core's
 coverage in the same run is 55.2% (443 of 802), 54.0% with the node 25 mV past the window, with 12
 faults run as power-up transients.
