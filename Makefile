@@ -40,7 +40,7 @@ drift:
 	  --out $(BUILD)/drift_$(CORNER)_$(TEMP)C_$(VDD)V
 
 faultscan:
-	$(PYTHON) benches/faultscan.py --process $(CORNER) --temp $(TEMP) --vdd $(VDD) \
+	$(PYTHON) benches/faultscan.py --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --extras \
 	  --out $(BUILD)/faultscan_$(CORNER)
 
 bist:

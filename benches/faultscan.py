@@ -31,10 +31,9 @@ PHASES = (0, 1)
 RETRIED = ("core",)
 RETRY_LIMIT = 24
 
-# the converter's and DAC's faults are read in the first phase only, to keep the scan's CPU time in bounds
+# the converter's and DAC's faults are read in the first phase only, and only when asked for (make faultscan),
+# because they add about a third to the scan's CPU time and no row binds them
 BOTH_PHASES = ("core",)
-# and at the typical process only, where the specification sets the coverage
-EXTRA_PROCESS = "tt"
 SETTLE = 4e-6
 FLAG_WINDOW = 1e-6
 
@@ -193,9 +192,9 @@ def scan_phase(setup, devices, folder, phase, chosen, probes, strict):
     return reference, outcomes, len(retry), moved
 
 
-def scan(setup, cells):
+def scan(setup, cells, extras=False):
     devices, groups, candidates, taps, probes, watched = plan(cells)
-    if setup.process != EXTRA_PROCESS:
+    if not extras:
         groups = {"core": groups["core"]}
     every = [fault for found in groups.values() for fault in found]
     folder = setup.folder / "faultscan"
@@ -260,7 +259,7 @@ def report(setup, label, path, references, groups, outcomes, phases, candidates,
               f"Coverage by FLAG: core {results['core'].percent:.1f}% ({results['core'].detected} of "
               f"{results['core'].faults}; phase {PHASES[0]} {by_phase[0]}, phase {PHASES[-1]} adds {by_phase[-1]}), "
               + (f"vtoi {results['vtoi'].percent:.1f}% and dac {results['dac'].percent:.1f}% (phase {PHASES[0]} only)."
-               if "vtoi" in results else f"vtoi and dac not scanned at {setup.process}, only at {EXTRA_PROCESS}."),
+               if "vtoi" in results else "vtoi and dac not scanned (--extras reads them)."),
               f"Detected with the watched node at least {1000 * MARGIN:.0f} mV outside the window: {margined} "
               f"({100 * margined / len(core):.1f}%).", "", "Undetected core faults by block and kind:"]
     lines += [f"  {count:>4d}  {block or '(top)'}  {family}"
@@ -325,10 +324,11 @@ def corner_label(setup):
 
 
 def main():
-    setup, _ = cli.setup("fault scan of the core in test mode")
+    setup, args = cli.setup("fault scan of the core in test mode", flags={
+        "--extras": "also read the converter's and DAC's faults in the first phase, as extra figures"})
     label = corner_label(setup)
     path = deck.ROOT / "build" / "faultscan" / f"ranking_{label}.txt"
-    report(setup, label, path, *scan(setup, library(setup)))
+    report(setup, label, path, *scan(setup, library(setup), args.extras))
     return 0
 
 

@@ -2189,6 +2189,10 @@ no row binds. The converter's coverage fell from 43.1% to 35.7% (164 of 460), an
 26.2% to 27.6% (``signoff sim signoff/thevix.toml faultscan --corner tt``). The converter's list grew
 by 78 faults, from the threshold ladder's 28 further minimum segments, the replicas' longer loads and
 the copy's switch, while its detections stayed at about 164. The ladder's lower leg and the
-replicas' loads carry 90 resistor faults, and none of them moves the test node. The core's
+replicas' loads carry 90 resistor faults, and none of them moves the test node.
+
+With them the scan at tt took 1058 s of CPU. They are a third of the solutions that the scan runs
+at tt (670 of 1987), so ``benches/faultscan.py`` now reads them only with ``--extras``, which
+``make faultscan`` passes and the sign-off run does not. CI's scan reads the core's faults alone. The core's
 coverage in the same run is 55.2% (443 of 802), 54.0% with the node 25 mV past the window, with 12
 faults run as power-up transients.

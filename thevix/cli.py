@@ -8,8 +8,8 @@ from pathlib import Path
 from thevix import deck, kit
 
 
-def setup(description, default_temp=27.0, default_vdd=1.8, seeds=False, codes=False):
-    """The bench's setup, from signoff's environment or from the command line."""
+def setup(description, default_temp=27.0, default_vdd=1.8, seeds=False, codes=False, flags=None):
+    """The bench's setup, from signoff's environment or from the command line; flags maps switches to help."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--process", choices=kit.PROCESSES, help="run standalone at this kit corner")
     parser.add_argument("--temp", type=float, default=default_temp)
@@ -22,6 +22,8 @@ def setup(description, default_temp=27.0, default_vdd=1.8, seeds=False, codes=Fa
         parser.add_argument("--seeds", type=int, default=1)
     if codes:
         parser.add_argument("--code", type=int, default=32)
+    for flag, text in (flags or {}).items():
+        parser.add_argument(flag, action="store_true", help=text)
     args = parser.parse_args()
     try:
         if codes and not 0 <= args.code <= 63:
