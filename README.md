@@ -117,10 +117,14 @@ is the project's sign-off tool. Its last line gives the verdict, and only SIGNOF
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the main job, every bench of `signoff/thevix.toml` at the typical corner in one `signoff sim`
-call on all cores (`JOBS=N` sets fewer), so that a missed row in one bench does not stop the others.
-Its exit status is signoff's:
+call on all cores (`JOBS=N` sets fewer), so that a missed row in one bench does not stop the others:
 
     make signoff-tt
+
+It builds the logic and the layout first. On a clean clone with an empty HOME it took 19 min 22 s
+on 8 cores and 56 CPU-minutes (commit a2de3a3), most of it in the search bench. signoff's last
+lines list every row. The target fails when `signoff sim` does, which it does while a row is
+missed or not measured, as the rows in `signoff/pending` are.
 
 Pass the tests:
 
