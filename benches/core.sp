@@ -26,7 +26,7 @@ ichg vdd ichg 7.75u
 xdut vdd vss en test phase pb vth ichg rampa rampb clk tnode thevix_core
 cclk clk vss 50f
 
-.options trtol=1
+.options trtol=1 klu
 
 .control
 set num_threads=1

@@ -37,6 +37,10 @@ BOTH_PHASES = ("core",)
 SETTLE = 4e-6
 FLAG_WINDOW = 1e-6
 
+# the KLU solver takes about 20% less CPU a session, and it solves some operating points that the default
+# solver fails (doc/failures.rst, CPU time of CI on the repaired core)
+SESSION_OPTIONS = ".options klu"
+
 # spread of the fault-free watched node over mismatch, temperature and corner in the false-flag runs
 # (bist bench), the margin by which a detection should clear the window
 MARGIN = 0.025
@@ -108,7 +112,7 @@ def stimulus(phase):
 
 def session_deck(setup, circuit, control, title, phase):
     lines = [f"* {title}", setup.header().rstrip(), f".include {setup.netlist}", stimulus(phase).rstrip(),
-             *circuit.lines(), ".control", "set num_threads=1", *control, ".endc", ".end"]
+             *circuit.lines(), SESSION_OPTIONS, ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

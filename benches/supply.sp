@@ -31,7 +31,7 @@ cflag flag vss 10f
 * half supply for the edge level, outside the measured supply
 emid mid 0 vdd 0 0.5
 
-.options trtol=1
+.options trtol=1 klu
 
 .control
 set num_threads=1

@@ -2196,3 +2196,87 @@ at tt (670 of 1987), so ``benches/faultscan.py`` now reads them only with ``--ex
 ``make faultscan`` passes and the sign-off run does not. CI's scan reads the core's faults alone. The core's
 coverage in the same run is 55.2% (443 of 802), 54.0% with the node 25 mV past the window, with 12
 faults run as power-up transients.
+
+CPU time of CI on the repaired core
+-----------------------------------
+
+``.ci/run`` on a clean clone of commit 15b0a1e, with an empty HOME on 8 cores and nothing else
+running, passed (SIGNOFF PASS for ``signoff/core.toml``, SIGNOFF OPEN for ``signoff/thevix.toml``
+with every failure listed) in 31 min 59 s and 174.9 CPU-minutes, over both budgets. The ngspice CPU
+of the command benches, summed over their runs (each bench's ``command.log``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - All
+   * - search
+     - 22.5 min
+     - 23.2 min
+     - 22.1 min
+     - 67.7 min
+   * - faultscan (core faults only)
+     - 16.2 min
+     - 15.0 min
+     - 12.5 min
+     - 43.7 min
+   * - drift, four points
+     - 4.8 min
+     - 7.0 min
+     - 5.2 min
+     - 17.0 min
+   * - trim
+     - 4.1 min
+     - 4.5 min
+     - 3.6 min
+     - 12.3 min
+   * - startup
+     - 2.6 min
+     - 2.4 min
+     - 2.8 min
+     - 7.8 min
+   * - reach_up and reach_down, 10 samples each
+     -
+     - 3.8 min
+     - 3.5 min
+     - 7.3 min
+
+The 270 runs of the self-test bench, the supply, fail-safe and loop benches, ``signoff/core.toml``
+and the build take the rest. The three search runs started 6.6 min into the sign-off of
+``signoff/thevix.toml``, behind the runs of the rows before them, and each took about 23 min. Run
+alone at tt under ``make signoff-tt`` the same search took 17.5 min, and a profile of its first 20 us
+with the converter or the core of before in place of the present ones took within 4% of the present
+one, so the circuit changes of this round do not account for the difference. It is CPU time that
+grows when eight simulations share the machine.
+
+Each saving below was measured against the present circuit before it was taken:
+
+- Oscillator runs (trim, drift and reach benches) with the KLU solver: code 32 at tt, code 63 at
+  ss_cold and code 0 at ff_hot took 18.4, 13.4 and 15.5 s of CPU against 21.0, 23.3 and 23.8 s,
+  with the frequency within 0.0035% (7.859814 against 7.859540 MHz at tt), on the extracted core.
+- The start-up bench with KLU: 111.6 s at ss_cold and 123.9 s at ff_hot (``signoff sim
+  signoff/thevix.toml startup --corner X``), against 144 and 167 s in CI, with every figure within
+  4 ns. At tt the first edge after enable read 0.670 us without KLU and 0.545 us with it. A
+  scratch run of the enable case at trtol=1 gives 0.549 us, so the 0.670 us was an artefact of the
+  coarse step.
+- The supply bench and the core bench with KLU: 110.92 against 110.90 uA, and the half period
+  unchanged at 63.688 ns.
+- The search with device bypass beside KLU: over its first 40 us, 217, 187 and 209 s of CPU at tt,
+  ss_cold and ff_hot against 295, 280 and 286 s, with CLK's mean frequency within 0.045% in each
+  10 us stretch (scratch copies of the CI run's decks). Bypass moved the trim bench's oscillator
+  runs by up to 0.18% in an earlier record (Search deck), so it stays out of every other bench.
+- The fault scan's sessions with KLU: one session of 51 faults at tt took 21.6 s against 27.0 s with
+  the same verdict for every fault, and solved one operating point that the default solver failed.
+- Tried and not taken: the search with ``set xtrtol=2`` and a 1.5 ns ceiling saved 6 to 18% and read
+  CLK 0.05 to 0.2% fast. Node sets from the fault-free solution in the fault scan's sessions cut one
+  session's CPU by 36% (56% with KLU), with the same verdicts in that session, but an earlier record
+  found one fault that then settled at another operating point (CPU time of the benches), so every
+  fault is still solved from the start.
+
+With KLU the scan gave the same coverage at the three corners as in that CI run, 55.237% at tt,
+53.242% at ss_cold and 55.985% at ff_hot, for 713, 674 and 602 s of CPU on a machine shared with
+three other simulations (``signoff sim signoff/thevix.toml faultscan --corner X``), with 12, 3 and 8
+faults run as power-up transients against 13, 2 and 7.

@@ -18,16 +18,19 @@ EDGE = 200e-12
 
 # transient settings of the oscillator runs
 # trtol=1 tightens the step at each comparator edge, so a 1 ns ceiling keeps the period within
-# about 0.01% of a 20 ps fixed-step run at a sixteenth of the time
+# about 0.01% of a 20 ps fixed-step run at a sixteenth of the time; the KLU solver takes 12 to 42% less
+# CPU with the period within 0.004% (doc/failures.rst, CPU time of CI on the repaired core)
 TRAN_STEP = "1n"
-TRAN_OPTIONS = ".options trtol=1"
+TRAN_OPTIONS = ".options trtol=1 klu"
 # benches that read an edge time, not a period, take a looser truncation error
-COARSE_OPTIONS = ".options trtol=7"
+COARSE_OPTIONS = ".options trtol=7 klu"
 # the search bench runs the whole macro for 140 us and resolves one count in 128, so its ceiling is
 # 2 ns; ngspice holds trtol at 1 in decks with XSPICE devices, and the KLU solver takes 29% less CPU
-# than the default one with CLK's mean period within 0.003% (doc/failures.rst, Search deck)
+# than the default one with CLK's mean period within 0.003% (doc/failures.rst, Search deck); device
+# bypass takes 27 to 33% less again with CLK within 0.05% over the first 40 us at the three corners,
+# where it moved the trim bench's oscillator runs by up to 0.18%, so it is used here alone
 SEARCH_STEP = "2n"
-SEARCH_OPTIONS = ".options klu"
+SEARCH_OPTIONS = ".options klu bypass=1"
 
 # the DAC's load in block runs: the core's steering switch to ramp a, closed
 STEERING_LOAD = ("xsteer_a rampa 0 ichg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58"
