@@ -350,6 +350,12 @@ the current with EN low and re-injected faults.
      - moderate
      - Noted. The procedure states its read times.
      - the self-test procedure in ``README.md``
+   * - 40
+     - The README's results predated the repairs, so its drift read at most +0.20% where the failure
+       notes give +1.35% (ff_hot, -40 C, 1.98 V).
+     - moderate
+     - Results replaced by the landing CI run's table.
+     - ``README.md``, Results
 
 Self-test state and its count
 -----------------------------

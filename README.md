@@ -104,7 +104,8 @@ VDD, so FLAG must read high, which shows that the checker is powered and can fla
 1. TEST and CHK_EN high, EN low: FLAG must be high.
 2. EN high, TRIM_IN0 low (phase a): FLAG must be low 3 us after EN rises.
 3. TRIM_IN0 high (phase b): FLAG must be low 3 us after TRIM_IN0 changes.
-4. TEST and CHK_EN low, the trim search, then a frequency check at the searched code.
+4. TEST and CHK_EN low, WIN_LONG high (512-cycle windows) and a 2 MHz REFCLK, the trim search, then a
+   frequency check at the searched code. The search trims CLK to four times REFCLK.
 
 The benches hold these reads: `failsafe` (step 1 and a lost bias), `bist` (steps 2 and 3 on the
 fault-free circuit, read 1.9 us after test entry and 2 us after the phase change) and `faultscan`
