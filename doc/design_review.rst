@@ -351,10 +351,10 @@ the current with EN low and re-injected faults.
      - Noted. The procedure states its read times.
      - the self-test procedure in ``README.md``
    * - 40
-     - The README's results predated the repairs, so its drift read at most +0.20% where the failure
-       notes give +1.35% (ff_hot, -40 C, 1.98 V).
+     - The README's results predated the repairs, so its drift read at most +0.20% where CI now gives
+       +1.35% (ff_hot, -40 C, 1.98 V).
      - moderate
-     - Results replaced by the landing CI run's table.
+     - Results replaced by the table of the CI run of cb56fd4.
      - ``README.md``, Results
 
 Self-test state and its count

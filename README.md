@@ -27,58 +27,61 @@ still and a power-gated window checker reads one DC node.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 096935f (2026-12-25, 23 min 15 s on 8 cores,
-124.2 CPU-minutes), copied from that run's `build/signoff/thevix/spec/table.md` with a Source
-column added. The verdict was SIGNOFF OPEN for `signoff/thevix.toml`, with every failure listed in
-`signoff/pending`, and SIGNOFF PASS for `signoff/core.toml`. Every figure comes from transistor-level
-simulation. The benches of the ramp core simulate the core as extracted from its layout in the
-same run, with wiring capacitance, and the converter, DAC and checker as schematics. signoff
-prints these rows as "met on the schematic", while each run's netlist holds `thevix_core` as
-"extracted by Magic" (read in the trim, drift, search and bist runs). The fault scan reads the
-schematic core, as its row asks, and gives the converter's and the DAC's coverage as extra figures,
-43.1% and 26.2%, read in phase a only.
+Figures from `.ci/run` on a clean clone of commit cb56fd4 (2026-12-26, with an empty HOME on 8
+cores, 30 min 08 s and 161.5 CPU-minutes, over the 30 minutes and 150 CPU-minutes that CI is held
+to, as `signoff/pending` lists), copied from that run's `build/signoff/thevix/spec/table.md` with a
+Source column added. The commit that copied them changed only documents and `signoff/pending`. The
+verdict was SIGNOFF OPEN for `signoff/thevix.toml`, with every failure listed in `signoff/pending`,
+and SIGNOFF PASS for `signoff/core.toml`. Every figure comes from transistor-level simulation. The
+benches of the ramp core simulate the core as extracted from its layout in the same run, with wiring
+capacitance, and the converter, DAC and checker as schematics. signoff prints these rows as "met on
+the schematic", while each run's netlist holds `thevix_core` as "extracted by Magic" (read in the
+trim, drift, supply, startup, bist, failsafe, search and reach runs). The loop bench holds the
+converter and the DAC alone. The fault scan reads the schematic core, as its row asks. CI's scan
+reads the core's fault list alone, and `make faultscan` adds the converter's and the DAC's faults,
+which no row binds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed frequency at the model's chosen code, 1.8 V, 27 C, extracted core | at least 7.92, at most 8.08 | 7.9928 | MHz | ff_hot temp=27 vdd=1.8 | 7.9928 | 8.0054 | met on the schematic | extracted core, other blocks schematic |
-| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | -1.0397 | % | ss_cold temp=85 vdd=1.62 | -1.0397 | 0.19999 | met on the schematic | extracted core, other blocks schematic |
-| Drift after trim, stretch goal | at least -2, at most 2 | -1.0397 | % | ss_cold temp=85 vdd=1.62 | -1.0397 | 0.19999 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Trim range below mid-code, (1 - f(0)/f(32)) x 100 | at least 20 | 22.528 | % | ff_hot temp=27 vdd=1.8 | 22.528 | 22.574 | met on the schematic | extracted core, other blocks schematic |
-| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 27.788 | % | ff_hot temp=27 vdd=1.8 | 27.788 | 27.88 | met on the schematic | extracted core, other blocks schematic |
-| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 5.5749 | % | ff_hot temp=27 vdd=1.8 | 5.5749 | 23.737 | met on the schematic | extracted core, other blocks schematic |
-| Smallest frequency step between adjacent codes | at least 0 | 0.79111 | % | ff_hot temp=27 vdd=1.8 | 0.79111 | 0.79301 | met on the schematic | extracted core, other blocks schematic |
-| Largest frequency step between adjacent codes | at most 0.9 | 0.8089 | % | tt temp=27 vdd=1.8 | 0.80678 | 0.8089 | met on the schematic | extracted core, other blocks schematic |
-| Supply current, oscillating at the highest code, checker off, logic idle | at most 140 | 127.7 | uA | tt | 127.7 | 127.7 | met on the schematic | extracted core, other blocks schematic |
-| Time from enable to the first edge whose period is within 2% of the final period | at most 2 | 0.5362 | us | ff_hot | 0.49072 | 0.5362 | met on the schematic | extracted core, other blocks schematic |
-| Time for the self-biased reference current to settle within 1% of its final value, from enable and from a supply ramp | at most 2 | 0.35644 | us | ss_cold | 0.15286 | 0.35644 | met on the schematic | extracted core, other blocks schematic |
-| Phase margin of the V-to-I loop at the lowest and highest codes | at least 45 | 92.428 | deg | ff_hot | 92.428 | 107.42 | met on the schematic | schematic |
-| Gain margin of the V-to-I loop at the lowest and highest codes | at least 10 | 14.576 | dB | ss_cold | 14.576 | 19.472 | met on the schematic | schematic |
+| Trimmed frequency at the model's chosen code, 1.8 V, 27 C, extracted core | at least 7.92, at most 8.08 | 7.9836 | MHz | tt temp=27 vdd=1.8 | 7.9836 | 7.9966 | met on the schematic | extracted core, other blocks schematic |
+| Frequency change from the 27 C, 1.8 V value at the code trimmed there, extracted core | at least -3.5, at most 3.5 | 1.3521 | % | ff_hot temp=-40 vdd=1.98 | -1.2611 | 1.3521 | met on the schematic | extracted core, other blocks schematic |
+| Drift after trim, stretch goal | at least -2, at most 2 | 1.3521 | % | ff_hot temp=-40 vdd=1.98 | -1.2611 | 1.3521 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Trim range below mid-code, (1 - f(0)/f(32)) x 100 | at least 20 | 22.227 | % | ff_hot temp=27 vdd=1.8 | 22.227 | 22.314 | met on the schematic | extracted core, other blocks schematic |
+| Trim range above mid-code, (f(63)/f(32) - 1) x 100 | at least 20 | 27.229 | % | ff_hot temp=27 vdd=1.8 | 27.229 | 27.341 | met on the schematic | extracted core, other blocks schematic |
+| Reach past 8 MHz at this corner, the smaller of (f(63)/8 MHz - 1) and (1 - f(0)/8 MHz), x 100 | at least 5 | 7.7817 | % | ff_hot temp=27 vdd=1.8 | 7.7817 | 23.642 | met on the schematic | extracted core, other blocks schematic |
+| Smallest frequency step between adjacent codes | at least 0 | 0.77782 | % | ff_hot temp=27 vdd=1.8 | 0.77782 | 0.78079 | met on the schematic | extracted core, other blocks schematic |
+| Largest frequency step between adjacent codes | at most 0.9 | 0.7967 | % | ss_cold temp=27 vdd=1.8 | 0.79357 | 0.7967 | met on the schematic | extracted core, other blocks schematic |
+| Supply current, oscillating at the highest code, checker off, logic idle | at most 140 | 110.92 | uA | tt | 110.87 | 110.92 | met on the schematic | extracted core, other blocks schematic |
+| Time from enable to the first edge whose period is within 2% of the final period | at most 2 | 0.72346 | us | ss_cold | 0.50336 | 0.72346 | met on the schematic | extracted core, other blocks schematic |
+| Time for the self-biased reference current to settle within 1% of its final value, from enable and from a supply ramp | at most 2 | 0.3405 | us | ss_cold | 0.23011 | 0.3405 | met on the schematic | extracted core, other blocks schematic |
+| Phase margin of the V-to-I loop at the lowest and highest codes | at least 45 | 71.904 | deg | ff_hot | 71.904 | 86.603 | met on the schematic | schematic |
+| Gain margin of the V-to-I loop at the lowest and highest codes | at least 10 | 19.131 | dB | ss_cold | 19.131 | 21.616 | met on the schematic | schematic |
 | Self-test flag on the fault-free circuit in test mode, 30 mismatch seeds | at most 0 | 0 |  | tt temp=-40 sample 1 | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
-| Share of the oscillator's fault list that raises the self-test flag, schematic | at least 50 | 56.369 | % | tt | 56.369 | 56.369 | met on the schematic | schematic |
-| Fault coverage at every corner, stretch goal | at least 75 | 56.369 | % | tt | 56.369 | 57.182 | missed on the schematic (stretch) | schematic |
-| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | 0.1408 | % | tt | 0.1408 | 0.1408 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
-| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | -0.5144 | % | ff_hot | -0.5144 | 0.1408 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
+| Share of the oscillator's fault list that raises the self-test flag, schematic | at least 50 | 55.237 | % | tt | 55.237 | 55.237 | met on the schematic | schematic |
+| Fault coverage at every corner, stretch goal | at least 75 | 53.242 | % | ss_cold | 53.242 | 55.985 | missed on the schematic (stretch) | schematic |
+| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | -0.2921 | % | tt | -0.2921 | -0.2921 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
+| Frequency error after a 32-cycle trim search, whole circuit with the trim logic | at least -3, at most 3 | 0.66915 | % | ff_hot | -0.2921 | 0.66915 | met on the schematic | extracted core, other blocks schematic, logic in Icarus |
 | Model frequency against transistors at codes 0, 16, 32, 48, 63 and the chosen code | at least -0.3, at most 0.3 |  | % |  |  |  | not measured | none, not built yet |
 | Failed checks of the self-checking trim logic bench | at most 0 |  |  |  |  |  | not measured | none, not built yet |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | none, not built yet |
 | Worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | none, not built yet |
 | Worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | none, not built yet |
 | Routing and design-rule violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured | none, not built yet |
-| Time from TEST falling to the first edge whose period is within 2% of final | at most 2 | 0.25493 | us | ss_cold | 0.17014 | 0.25493 | met on the schematic | extracted core, other blocks schematic |
-| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.34156 | % | ff_hot temp=27 vdd=1.8 | 0.34156 | 0.3615 | met on the schematic | extracted core, other blocks schematic |
-| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 0.98049 | % | tt temp=27 vdd=1.8 | 0.97501 | 0.98049 | missed on the schematic | extracted core, other blocks schematic |
+| Time from TEST falling to the first edge whose period is within 2% of final | at most 2 | 0.25055 | us | ss_cold | 0.17636 | 0.25055 | met on the schematic | extracted core, other blocks schematic |
+| Smallest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at least 0 | 0.5502 | % | ff_hot temp=27 vdd=1.8 | 0.5502 | 0.56391 | met on the schematic | extracted core, other blocks schematic |
+| Largest step between adjacent codes, worst of 10 mismatch seeds of the DAC sweep | at most 0.9 | 1.0391 | % | ff_hot temp=27 vdd=1.8 | 1.0305 | 1.0391 | missed on the schematic | extracted core, other blocks schematic |
 | Self-test flag with PB shorted to VDD, as by a comparator tail's gate-source short | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
 | Self-test flag with EN low and TEST and CHK_EN high, the tester's read that the checker can flag | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
+| Reach of code 63 past 8 MHz, (f(63)/8 MHz - 1) x 100, each of 10 mismatch seeds, extracted core | at least 1 | 3.4211 | % | ss_cold temp=27 vdd=1.8 sample 7 | 3.4211 | 9.7856 | met on the schematic | extracted core, other blocks schematic |
+| Reach of code 0 below 8 MHz, (1 - f(0)/8 MHz) x 100, each of 10 mismatch seeds, extracted core | at least 1 | 6.332 | % | ff_hot temp=27 vdd=1.8 sample 5 | 6.332 | 11.518 | met on the schematic | extracted core, other blocks schematic |
+| Current into every pin with EN, TEST and CHK_EN low, from a transient, from power-up at both PHASE levels and after running | at most 1 | 0.39607 | uA | tt | 0.37949 | 0.39607 | met on the schematic | extracted core, other blocks schematic |
 
-The drawn core's own configuration gives, on the same extraction, zero DRC errors in KLayout and
-Magic, an LVS match for the comparator, the latch and the core, and this row:
+The drawn core's own configuration gives, in the same run, zero DRC errors in KLayout and Magic, an
+LVS match for the comparator, the latch and the core, and this row:
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Ramp half period with the DAC's code-32 current (7.95 uA) and VTH (0.4668 V) of the typical corner | at least 60.6, at most 64.4 | 63.598 | ns | tt | met | extracted core |
-
-That run fed VTH through 21 kohm. The bench now uses the ladder's 25 kohm, which gives 63.603 ns
-(doc/failures.rst, Drawn core).
+| Ramp half period with the DAC's code-32 current (7.75 uA) and VTH (0.4665 V) of the typical corner, extracted core | at least 60.6, at most 64.4 | 63.688 | ns | tt | met | extracted core |
 
 The layout of the core (112.5 x 82.6 um, 9292.5 um²) is in `doc/thevix_core_layout.png`. The two
 ramp capacitors stand side by side at the top with the comparators between them. The latch fills
